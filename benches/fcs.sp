@@ -1,0 +1,22 @@
+okestag floating current source slice, dc transfer
+.include harness.spice
+
+xbias vdd 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
+
+* one slice, output and follower drains held at VCM
+xslice a b out outb nb nc pb pc vdd 0 okestag_fcs
+va a vcm_src dc 0
+vb b vcm_src dc 0
+vout out vcm_src dc 0
+voutb outb vcm_src dc 0
+
+vpd pd_src 0 0
+
+.control
+set num_threads=1
+dc va -0.3 0.3 2m
+let iout = vout#branch
+let ioutb = voutb#branch
+write fcs.raw iout ioutb
+.endc
+.end

@@ -1,0 +1,53 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from measure.__main__ import main as measure_main
+from measure.figures import bandpass_figures
+from measure.raw import find_plot, read_raw
+
+SECTIONS = {"a": ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la"),
+            "b": ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb")}
+SLICES = ("x1a", "x1b", "x1c", "x2a", "x2b")
+
+
+def node(vectors, name):
+    for key in (name, f"v({name})"):
+        if key in vectors:
+            return float(vectors[key][0].real)
+    raise KeyError(f"op.raw has no node {name}")
+
+
+def margins(vectors):
+    vdd = node(vectors, "vdd")
+    vcm = node(vectors, "xdut.vcm") if "xdut.vcm" in vectors else node(vectors, "vcm")
+    vds = []
+    headroom = []
+    for vdta, z, lowpass in SECTIONS.values():
+        drains = (node(vectors, z), node(vectors, lowpass), vcm)
+        for piece in SLICES:
+            source_p = node(vectors, f"{vdta}.{piece}.sp")
+            source_n = node(vectors, f"{vdta}.{piece}.sn")
+            vds.append(min(source_p - max(drains), min(drains) - source_n))
+            headroom.append(min(vdd - source_p, source_n))
+    return min(vds), min(headroom)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    plot = find_plot(read_raw(os.path.join(folder, "ac.raw")), "frequency", "section_a", "section_b")
+    for key in ("a", "b"):
+        figures = bandpass_figures(plot.vectors["frequency"], plot.vectors[f"section_{key}"])
+        print(f"f{key}_hz = {figures['f0_hz']:.6g}")
+        print(f"q{key} = {figures['q']:.6g}")
+        print(f"peak{key}_db = {figures['peak_db']:.6g}")
+    op = read_raw(os.path.join(folder, "op.raw"))[0].vectors
+    vds, headroom = margins(op)
+    print(f"quad_vds_min_v = {vds:.4g}")
+    print(f"source_headroom_v = {headroom:.4g}")
+    return measure_main(["ac", os.path.join(folder, "ac.raw")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

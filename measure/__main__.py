@@ -1,0 +1,164 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .fcs import DRAWN_RATIO, fcs_fit
+from .figures import MeasureError, bandpass_figures, integrate_noise, peak_gain
+from .raw import RawFileError, find_plot, read_raw
+from .tone import gain_db, tone_figures, wake_time
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise SystemExit(f"measure: {message}")
+
+
+def _vectors(path, *names):
+    plot = find_plot(read_raw(path), *names, path=path)
+    return [plot.vectors[name.lower()] for name in names]
+
+
+def _named(vectors, name):
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in vectors:
+            return key
+    return None
+
+
+def _dc_vectors(path, *names):
+    # ngspice's write wraps a plain vector name in v() or i(), so the sweep
+    # v-sweep and a let vector iout are stored as v(v-sweep) and i(iout).
+    names = [name.lower() for name in names]
+    found = []
+    for plot in read_raw(path):
+        keys = [_named(plot.vectors, name) for name in names]
+        if None not in keys:
+            found.append([plot.vectors[key] for key in keys])
+    if not found:
+        raise RawFileError(f"{path}: no plot holds {', '.join(names)}")
+    if len(found) > 1:
+        raise RawFileError(f"{path}: several plots hold {', '.join(names)}")
+    return found[0]
+
+
+def _temperature(args):
+    if args.temp is not None:
+        return args.temp
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        return 27.0
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+
+
+def _ac(args):
+    freq, response = _vectors(args.file, args.freq, args.out)
+    figures = bandpass_figures(freq, response)
+    return [(name, figures[name]) for name in ("f0_hz", "bw_hz", "q", "f_lower_hz", "f_upper_hz", "peak_db", "peak_hz")]
+
+
+def _noise(args):
+    freq, density = _vectors(args.file, args.freq, args.noise)
+    ac_freq, response = _vectors(args.ac_file or args.file, args.freq, args.out)
+    if not np.iscomplexobj(response):
+        raise MeasureError(f"{args.out} of the AC plot is not complex")
+    gain, _ = peak_gain(ac_freq, response)
+    vout = integrate_noise(freq, density, args.f_lo, args.f_hi)
+    return [("vout_uvrms", vout * 1e6), ("vin_uvrms", vout / gain * 1e6), ("peak_db", 20 * np.log10(gain))]
+
+
+def _tone(args):
+    time, signal = _vectors(args.file, args.time, args.out)
+    figures = tone_figures(time, signal, args.f0, args.periods)
+    wake = wake_time(time, signal, args.f0, args.release, args.periods)
+    return [
+        ("amp_mv", figures["amplitude"] * 1e3),
+        ("gain_db", gain_db(figures["amplitude"], args.vin_pp)),
+        ("thd_pct", figures["thd_pct"]),
+        ("hd2_pct", 100 * figures["harmonics"][0] / figures["amplitude"]),
+        ("hd3_pct", 100 * figures["harmonics"][1] / figures["amplitude"]),
+        ("wake_ms", wake * 1e3),
+    ]
+
+
+def _fcs(args):
+    x, iout = _dc_vectors(args.file, args.x, args.iout)
+    fit = fcs_fit(x, iout, _temperature(args))
+    ratio_error = max(abs(fit["kn"] / DRAWN_RATIO - 1), abs(fit["kp"] / DRAWN_RATIO - 1))
+    return [
+        ("kn", fit["kn"]),
+        ("kp", fit["kp"]),
+        ("nn", fit["nn"]),
+        ("np", fit["np"]),
+        ("ibn_na", fit["ibn"] * 1e9),
+        ("ibp_na", fit["ibp"] * 1e9),
+        ("gm_ns", fit["gm"] * 1e9),
+        ("gm_fit_ns", fit["gm_fit"] * 1e9),
+        ("fit_rms_pct", fit["rms"] * 100),
+        ("ratio_error_pct", ratio_error * 100),
+    ]
+
+
+def _parser():
+    parser = _Parser(prog="python3 -m measure", description="Print figures from ngspice raw files.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    ac = commands.add_parser("ac", help="band-pass figures of an AC sweep")
+    ac.add_argument("file")
+    ac.add_argument("--freq", default="frequency")
+    ac.add_argument("--out", default="v(out)")
+    ac.set_defaults(run=_ac)
+
+    noise = commands.add_parser("noise", help="integrated noise, output and input referred")
+    noise.add_argument("file")
+    noise.add_argument("--ac-file", help="raw file of the AC sweep, if not in FILE")
+    noise.add_argument("--freq", default="frequency")
+    noise.add_argument("--noise", default="onoise_spectrum")
+    noise.add_argument("--out", default="v(out)")
+    noise.add_argument("--f-lo", type=float, default=10.0)
+    noise.add_argument("--f-hi", type=float, default=10e3)
+    noise.set_defaults(run=_noise)
+
+    tone = commands.add_parser("tone", help="THD, gain and wake-up time of a tone transient")
+    tone.add_argument("file")
+    tone.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
+    tone.add_argument("--vin-pp", type=float, required=True, help="input amplitude, V peak to peak")
+    tone.add_argument("--release", type=float, required=True, help="PD release time, s")
+    tone.add_argument("--periods", type=int, default=10, help="periods in the settled window")
+    tone.add_argument("--time", default="time")
+    tone.add_argument("--out", default="v(out)")
+    tone.set_defaults(run=_tone)
+
+    fcs = commands.add_parser("fcs", help="weak-inversion fit of an FCS slice's DC transfer")
+    fcs.add_argument("file", metavar="FILE", help="DC raw file")
+    fcs.add_argument("--x", default="v-sweep", metavar="VECTOR", help="swept VA - VB in V, default v-sweep")
+    fcs.add_argument("--iout", default="iout", metavar="VECTOR", help="current sourced into OUT in A, default iout")
+    fcs.add_argument("--temp", type=float, metavar="C", help="temperature in C, default $SIGNOFF_TEMP if set, else 27")
+    fcs.set_defaults(run=_fcs)
+    return parser
+
+
+def main(argv=None):
+    try:
+        args = _parser().parse_args(argv)
+        figures = args.run(args)
+    except SystemExit as exit:
+        if not isinstance(exit.code, str):
+            raise
+        print(exit.code, file=sys.stderr)
+        return 2
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"measure: {message}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

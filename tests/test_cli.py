@@ -1,0 +1,106 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, noise_plots, write_raw
+from measure.__main__ import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE_DIR = ROOT / "tests" / "cases"
+
+
+def run(argv, capsys):
+    code = main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures[name] = float(value)
+    return code, figures, err
+
+
+def test_ac(capsys):
+    code, figures, err = run(["ac", CASE_DIR / "ac_binary.raw"], capsys)
+    assert code == 0 and err == ""
+    assert figures["f0_hz"] == pytest.approx(1000.0, rel=0.005)
+    assert figures["bw_hz"] == pytest.approx(800.0, rel=0.005)
+    assert figures["peak_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ac_other_vector(capsys):
+    code, figures, err = run(["ac", CASE_DIR / "ac_binary.raw", "--out", "v(in)"], capsys)
+    assert code == 1 and figures == {}
+    assert "edge" in err and len(err.splitlines()) == 1
+
+
+def test_noise(capsys):
+    code, figures, err = run(["noise", CASE_DIR / "noise_ascii.raw"], capsys)
+    vout = NOISE_DENSITY * math.sqrt(10e3 - 10.0)
+    assert code == 0 and err == ""
+    assert figures["vout_uvrms"] == pytest.approx(vout * 1e6, rel=1e-5)
+    assert figures["vin_uvrms"] == pytest.approx(vout / NOISE_PEAK_GAIN * 1e6, rel=1e-5)
+
+
+def test_noise_with_separate_ac_file(tmp_path, capsys):
+    ac, noise = noise_plots()
+    write_raw(tmp_path / "ac.raw", [ac])
+    write_raw(tmp_path / "noise.raw", [noise])
+    code, figures, err = run(["noise", tmp_path / "noise.raw", "--ac-file", tmp_path / "ac.raw",
+                              "--f-lo", 100, "--f-hi", 1000], capsys)
+    vout = NOISE_DENSITY * math.sqrt(1000.0 - 100.0)
+    assert code == 0 and err == ""
+    assert figures["vin_uvrms"] == pytest.approx(vout / NOISE_PEAK_GAIN * 1e6, rel=1e-5)
+
+    code, figures, err = run(["noise", tmp_path / "noise.raw"], capsys)
+    assert code == 1 and figures == {} and "no plot holds" in err
+
+
+def test_tone(tmp_path, capsys):
+    f0, tau, release = 1000.0, 2e-3, 1e-3
+    time = np.linspace(0.0, 31e-3, 31 * 200 + 1)
+    after = np.clip(time - release, 0.0, None)
+    phase = 2 * np.pi * f0 * after
+    tone = np.sin(phase) + 0.02 * np.sin(2 * phase) + 0.01 * np.sin(3 * phase)
+    signal = 0.9 + 0.03 * (1 - np.exp(-after / tau)) * tone
+    write_raw(tmp_path / "tone.raw", [("Transient Analysis", {"time": time, "v(out)": signal})])
+
+    code, figures, err = run(["tone", tmp_path / "tone.raw", "--f0", f0, "--vin-pp", 0.03, "--release", release],
+                             capsys)
+    assert code == 0 and err == ""
+    assert figures["thd_pct"] == pytest.approx(math.sqrt(5), abs=0.01)
+    assert figures["hd2_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["hd3_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["amp_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert abs(figures["wake_ms"] - tau * math.log(20) * 1e3) <= 1.0
+
+
+@pytest.mark.parametrize("argv", [
+    ["ac", "absent.raw"],
+    ["ac", "tests/cases/make_cases.py"],
+    ["ac", "tests/cases/ac_binary.raw", "--out", "v(nothing)"],
+    ["noise", "tests/cases/ac_binary.raw"],
+    ["tone", "tests/cases/tran_binary.raw", "--f0", "1000", "--vin-pp", "0.03", "--release", "0"],
+    ["tone", "tests/cases/tran_binary.raw", "--f0", "1000"],
+    ["ac"],
+    ["spectrum", "tests/cases/ac_binary.raw"],
+])
+def test_bad_input_prints_one_line_and_no_figure(argv, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    code, figures, err = run(argv, capsys)
+    assert code != 0 and figures == {}
+    assert len(err.splitlines()) == 1 and err.startswith("measure: ")
+
+
+def test_module_entry_point():
+    good = subprocess.run([sys.executable, "-m", "measure", "ac", "tests/cases/ac_binary.raw"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0 and "f0_hz = " in good.stdout and good.stderr == ""
+    bad = subprocess.run([sys.executable, "-m", "measure", "ac", "absent.raw"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0 and bad.stdout == "" and len(bad.stderr.splitlines()) == 1

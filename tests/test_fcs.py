@@ -1,0 +1,201 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure.fcs
+from make_cases import fcs_transfer, write_raw
+from measure import DRAWN_RATIO, MeasureError, fcs_fit, read_raw
+from measure.__main__ import main
+
+FIXTURE_DIR = Path(__file__).resolve().parent / "fixtures"
+SWEEP = np.linspace(-0.3, 0.3, 301)
+SLICE = {"ibp": 2.45e-9, "ibn": 2.47e-9, "kp": 0.27, "kn": 0.26, "np": 1.55, "nn": 1.25}
+NAMES = ("ibp", "ibn", "kp", "kn", "np", "nn")
+
+
+def curve(x, parameters, temp_c=27.0):
+    return fcs_transfer(x, *(parameters[name] for name in NAMES), temp_c)
+
+
+def expected_gm(parameters, temp_c=27.0):
+    ut = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    p = parameters
+    return (p["ibp"] * p["kp"] / (1 + p["kp"]) ** 2 / (p["np"] * ut)
+            + p["ibn"] * p["kn"] / (1 + p["kn"]) ** 2 / (p["nn"] * ut))
+
+
+def run(argv, capsys):
+    code = main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures[name] = float(value)
+    return code, figures, err
+
+
+@pytest.mark.parametrize("temp_c", [0.0, 27.0, 70.0])
+def test_recovers_parameters(temp_c):
+    fit = fcs_fit(SWEEP, curve(SWEEP, SLICE, temp_c), temp_c)
+    for name in NAMES:
+        assert fit[name] == pytest.approx(SLICE[name], rel=0.01), name
+    assert fit["gm_fit"] == pytest.approx(expected_gm(SLICE, temp_c), rel=0.01)
+    assert fit["gm"] == pytest.approx(expected_gm(SLICE, temp_c), rel=0.01)
+    assert fit["rms"] < 1e-6
+
+
+def test_swapped_slope_factors_stay_on_their_sides():
+    swapped = dict(SLICE, np=SLICE["nn"], nn=SLICE["np"])
+    fit = fcs_fit(SWEEP, curve(SWEEP, swapped), 27.0)
+    for name in NAMES:
+        assert fit[name] == pytest.approx(swapped[name], rel=0.01), name
+    assert fit["np"] < fit["nn"]
+
+
+def test_wrong_temperature_moves_only_the_slope_factors():
+    fit = fcs_fit(SWEEP, curve(SWEEP, SLICE, 70.0), 27.0)
+    scale = (70.0 + 273.15) / (27.0 + 273.15)
+    assert fit["np"] == pytest.approx(SLICE["np"] * scale, rel=0.01)
+    assert fit["nn"] == pytest.approx(SLICE["nn"] * scale, rel=0.01)
+    assert fit["kp"] == pytest.approx(SLICE["kp"], rel=0.01)
+
+
+def test_sweep_without_plateaus_raises():
+    x = np.linspace(-0.02, 0.02, 21)
+    with pytest.raises(MeasureError, match="plateau"):
+        fcs_fit(x, curve(x, SLICE), 27.0)
+
+
+def test_one_missing_plateau_raises():
+    x = np.linspace(-0.3, 0.03, 166)
+    with pytest.raises(MeasureError, match="high plateau"):
+        fcs_fit(x, curve(x, SLICE), 27.0)
+
+
+def test_noisy_data_raises():
+    rng = np.random.default_rng(3)
+    span = SLICE["ibp"] + SLICE["ibn"]
+    noisy = curve(SWEEP, SLICE) + 0.05 * span * rng.standard_normal(SWEEP.size)
+    with pytest.raises(MeasureError, match="residual"):
+        fcs_fit(SWEEP, noisy, 27.0)
+
+
+def test_slight_noise_passes():
+    rng = np.random.default_rng(3)
+    span = SLICE["ibp"] + SLICE["ibn"]
+    noisy = curve(SWEEP, SLICE) + 0.002 * span * rng.standard_normal(SWEEP.size)
+    fit = fcs_fit(SWEEP, noisy, 27.0)
+    assert fit["rms"] == pytest.approx(0.002, rel=0.2)
+    assert fit["gm_fit"] == pytest.approx(expected_gm(SLICE), rel=0.02)
+
+
+def test_fit_that_does_not_converge_raises(monkeypatch):
+    monkeypatch.setattr(measure.fcs, "MAX_ITERATIONS", 2)
+    with pytest.raises(MeasureError, match="converge"):
+        fcs_fit(SWEEP, curve(SWEEP, SLICE), 27.0)
+
+
+def test_falling_transfer_raises():
+    with pytest.raises(MeasureError, match="not positive"):
+        fcs_fit(SWEEP, -curve(SWEEP, SLICE), 27.0)
+
+
+def test_bad_temperature_raises():
+    with pytest.raises(MeasureError, match="absolute zero"):
+        fcs_fit(SWEEP, curve(SWEEP, SLICE), -300.0)
+
+
+def test_sweep_not_crossing_zero_raises():
+    x = np.linspace(0.01, 0.3, 146)
+    with pytest.raises(MeasureError, match="cross"):
+        fcs_fit(x, curve(x, SLICE), 27.0)
+
+
+def dc_raw(path, parameters, temp_c=27.0, sweep="v(v-sweep)", iout="i(iout)"):
+    current = curve(SWEEP, parameters, temp_c)
+    other = parameters["ibp"] - parameters["ibn"] - current
+    write_raw(path, [("DC transfer characteristic", {sweep: SWEEP, iout: current, "i(ioutb)": other})])
+    return path
+
+
+def test_command(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, figures, err = run(["fcs", dc_raw(tmp_path / "fcs.raw", SLICE)], capsys)
+    assert code == 0 and err == ""
+    assert list(figures) == ["kn", "kp", "nn", "np", "ibn_na", "ibp_na", "gm_ns", "gm_fit_ns",
+                             "fit_rms_pct", "ratio_error_pct"]
+    for name in ("kn", "kp", "nn", "np"):
+        assert figures[name] == pytest.approx(SLICE[name], rel=0.01)
+    assert figures["ibn_na"] == pytest.approx(2.47, rel=0.01)
+    assert figures["ibp_na"] == pytest.approx(2.45, rel=0.01)
+    assert figures["gm_ns"] == pytest.approx(expected_gm(SLICE) * 1e9, rel=0.01)
+    assert figures["gm_fit_ns"] == pytest.approx(expected_gm(SLICE) * 1e9, rel=0.01)
+    assert figures["fit_rms_pct"] < 1e-4
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 - 0.26 / DRAWN_RATIO), rel=0.01)
+
+
+def test_command_other_vectors(tmp_path, capsys):
+    path = dc_raw(tmp_path / "fcs.raw", SLICE, sweep="v-sweep", iout="iout")
+    code, figures, err = run(["fcs", path, "--iout", "IOUT"], capsys)
+    assert code == 0 and figures["kn"] == pytest.approx(0.26, rel=0.01)
+
+    code, figures, err = run(["fcs", path, "--iout", "ioutb"], capsys)
+    assert code == 1 and figures == {} and "not positive" in err
+
+
+def test_command_temperature(tmp_path, capsys, monkeypatch):
+    path = dc_raw(tmp_path / "fcs.raw", SLICE, temp_c=70.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 0 and figures["np"] == pytest.approx(1.55, rel=0.01)
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    code, figures, err = run(["fcs", path, "--temp", 70], capsys)
+    assert code == 0 and figures["np"] == pytest.approx(1.55, rel=0.01)
+
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 0 and figures["np"] == pytest.approx(1.55 * 343.15 / 300.15, rel=0.01)
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 1 and figures == {} and "SIGNOFF_TEMP" in err
+
+
+@pytest.mark.parametrize("cut", [8, 1200, 4000])
+def test_command_on_truncated_file(tmp_path, capsys, cut):
+    data = dc_raw(tmp_path / "fcs.raw", SLICE).read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:-cut])
+    code, figures, err = run(["fcs", path], capsys)
+    assert code != 0 and figures == {}
+    assert len(err.splitlines()) == 1 and err.startswith("measure: ") and "truncated" in err
+
+
+def test_command_on_short_sweep(tmp_path, capsys):
+    x = np.linspace(-0.02, 0.02, 21)
+    path = tmp_path / "short.raw"
+    write_raw(path, [("DC transfer characteristic", {"v(v-sweep)": x, "i(iout)": curve(x, SLICE)})])
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 1 and figures == {} and "plateau" in err
+
+
+def test_ngspice_fixture():
+    # lvt units at tt, 27 C, fed by ideal 2.5 nA sources
+    (plot,) = read_raw(FIXTURE_DIR / "fcs_slice.raw")
+    assert plot.name == "DC transfer characteristic"
+    assert list(plot.vectors) == ["v(v-sweep)", "i(iout)", "i(ioutb)"]
+    x, iout = plot.vectors["v(v-sweep)"], plot.vectors["i(iout)"]
+    assert x[0] == pytest.approx(-0.3) and x[-1] == pytest.approx(0.3) and x.size == 301
+
+    fit = fcs_fit(x, iout, 27.0)
+    assert fit["rms"] < 0.002
+    assert fit["ibp"] == pytest.approx(2.5e-9, rel=0.03)
+    assert fit["ibn"] == pytest.approx(2.5e-9, rel=0.03)
+    assert fit["gm_fit"] == pytest.approx(fit["gm"], rel=0.02)
+    assert fit["nn"] < fit["np"]
+    assert 0.2 < fit["kn"] < DRAWN_RATIO and 0.2 < fit["kp"] < DRAWN_RATIO
+    assert math.isclose(np.max(np.abs(iout + plot.vectors["i(ioutb)"])), 0.0, abs_tol=0.05e-9)
