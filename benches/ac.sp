@@ -21,5 +21,8 @@ ac dec 50 10 100k
 let section_a = v(xdut.xcore.za)/v(in)
 let section_b = v(xdut.zb)/v(xdut.xcore.za)
 write ac.raw v(out) section_a section_b
+meas ac vcm_ripple find vm(vcm) at=1000
+let vcm_ripple_pct = vcm_ripple * 100
+print vcm_ripple_pct
 .endc
 .end

@@ -5,33 +5,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure.__main__ import main as measure_main
 from measure.figures import bandpass_figures
+from measure.headroom import margins
 from measure.raw import find_plot, read_raw
-
-SECTIONS = {"a": ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la"),
-            "b": ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb")}
-SLICES = ("x1a", "x1b", "x1c", "x2a", "x2b")
-
-
-def node(vectors, name):
-    for key in (name, f"v({name})"):
-        if key in vectors:
-            return float(vectors[key][0].real)
-    raise KeyError(f"op.raw has no node {name}")
-
-
-def margins(vectors):
-    vdd = node(vectors, "vdd")
-    vcm = node(vectors, "xdut.vcm") if "xdut.vcm" in vectors else node(vectors, "vcm")
-    vds = []
-    headroom = []
-    for vdta, z, lowpass in SECTIONS.values():
-        drains = (node(vectors, z), node(vectors, lowpass), vcm)
-        for piece in SLICES:
-            source_p = node(vectors, f"{vdta}.{piece}.sp")
-            source_n = node(vectors, f"{vdta}.{piece}.sn")
-            vds.append(min(source_p - max(drains), min(drains) - source_n))
-            headroom.append(min(vdd - source_p, source_n))
-    return min(vds), min(headroom)
 
 
 def main():

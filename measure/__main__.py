@@ -6,6 +6,7 @@ import numpy as np
 
 from .fcs import DRAWN_RATIO, fcs_fit
 from .figures import MeasureError, bandpass_figures, integrate_noise, peak_gain
+from .noise import ADJOINT_LIMIT, adjoint_error
 from .raw import RawFileError, find_plot, read_raw
 from .tone import gain_db, tone_figures, wake_time
 
@@ -68,7 +69,29 @@ def _noise(args):
         raise MeasureError(f"{args.out} of the AC plot is not complex")
     gain, _ = peak_gain(ac_freq, response)
     vout = integrate_noise(freq, density, args.f_lo, args.f_hi)
-    return [("vout_uvrms", vout * 1e6), ("vin_uvrms", vout / gain * 1e6), ("peak_db", 20 * np.log10(gain))]
+    figures = [("vout_uvrms", vout * 1e6), ("vin_uvrms", vout / gain * 1e6), ("peak_db", 20 * np.log10(gain))]
+    if args.probe_file is not None:
+        figures.append(("adjoint_error_pct", _adjoint(args) * 100))
+    return figures
+
+
+def _adjoint(args):
+    freq, density = _vectors(args.file, args.freq, args.probe_vector)
+    probe_freq, transfer = _vectors(args.probe_file, args.freq, args.out)
+    if not np.iscomplexobj(transfer):
+        raise MeasureError(f"{args.out} of {args.probe_file} is not complex")
+    if probe_freq.shape != freq.shape or not np.allclose(probe_freq, freq, rtol=1e-6, atol=0):
+        raise MeasureError(
+            f"{args.probe_file} sweeps {probe_freq.size} points from {probe_freq[0]:g} to {probe_freq[-1]:g} Hz, "
+            f"the noise run {freq.size} points from {freq[0]:g} to {freq[-1]:g} Hz"
+        )
+    error = adjoint_error(freq, density, np.abs(transfer), args.probe_ohm, _temperature(args))
+    if error > ADJOINT_LIMIT:
+        raise MeasureError(
+            f"noise analysis disagrees with the AC transfer from the probe by {100 * error:.4g} %, "
+            f"more than {100 * ADJOINT_LIMIT:g} %, so its output noise cannot be trusted"
+        )
+    return error
 
 
 def _tone(args):
@@ -121,6 +144,14 @@ def _parser():
     noise.add_argument("--out", default="v(out)")
     noise.add_argument("--f-lo", type=float, default=10.0)
     noise.add_argument("--f-hi", type=float, default=10e3)
+    noise.add_argument("--probe-file", metavar="FILE",
+                       help="raw file of an AC sweep driven by 1 A alone into the probe resistor's node, "
+                            "to check the noise analysis against")
+    noise.add_argument("--probe-vector", default="onoise_rprobe", metavar="VECTOR",
+                       help="the probe resistor's output noise in the noise file, default onoise_rprobe")
+    noise.add_argument("--probe-ohm", type=float, default=1e12, metavar="OHM",
+                       help="probe resistance, default 1e12")
+    noise.add_argument("--temp", type=float, metavar="C", help="temperature in C, default $SIGNOFF_TEMP if set, else 27")
     noise.set_defaults(run=_noise)
 
     tone = commands.add_parser("tone", help="THD, gain and wake-up time of a tone transient")

@@ -14,7 +14,7 @@ set punit {sky130_fd_pr/pfet_01v8.sym pfet_01v8}
 proc mos {chan symbol model name x y w l d g s b} {
     set ad [format %.4g [expr {$w * 0.29}]]
     set pd [format %.4g [expr {2 * ($w + 0.29)}]]
-    puts $chan "C {$symbol} $x $y 0 0 {name=$name L=$l W=$w nf=1 mult=1 ad=$ad as=$ad pd=$pd ps=$pd nrd=0 nrs=0 sa=0 sb=0 sd=0 model=$model spiceprefix=X}"
+    puts $chan "C {$symbol} $x $y 0 0 {name=$name L=$l W=$w nf=1 mult=1 ad=$ad as=$ad pd=$pd ps=$pd sa=0 sb=0 sd=0 model=$model spiceprefix=X}"
     if {[string match *pfet* $model]} {
         set dy 30
     } else {

@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, noise_plots, write_raw
+from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, ac_plots, noise_plots, probe_plots, write_raw
 from measure.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +59,85 @@ def test_noise_with_separate_ac_file(tmp_path, capsys):
 
     code, figures, err = run(["noise", tmp_path / "noise.raw"], capsys)
     assert code == 1 and figures == {} and "no plot holds" in err
+
+
+def probe_files(folder, factor, temp_c=27.0):
+    noise, probe = probe_plots(factor, temp_c)
+    write_raw(folder / "noise.raw", [noise])
+    write_raw(folder / "ac.raw", ac_plots())
+    write_raw(folder / "probe.raw", [probe])
+    return ["noise", folder / "noise.raw", "--ac-file", folder / "ac.raw", "--probe-file", folder / "probe.raw"]
+
+
+def test_noise_adjoint_check(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, figures, err = run(probe_files(tmp_path, 1.03), capsys)
+    assert code == 0 and err == ""
+    assert list(figures) == ["vout_uvrms", "vin_uvrms", "peak_db", "adjoint_error_pct"]
+    assert figures["adjoint_error_pct"] == pytest.approx(3.0, rel=1e-5)
+
+    code, figures, err = run(probe_files(tmp_path, 1.0), capsys)
+    assert code == 0 and figures["adjoint_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_noise_adjoint_mismatch_fails(tmp_path, capsys):
+    code, figures, err = run(probe_files(tmp_path, 1.2), capsys)
+    assert code == 1 and figures == {}
+    assert len(err.splitlines()) == 1 and "disagrees with the AC transfer" in err and "20 %" in err
+
+    code, figures, err = run(probe_files(tmp_path, 0.001), capsys)
+    assert code == 1 and figures == {} and "disagrees with the AC transfer" in err
+
+
+def test_noise_adjoint_temperature(tmp_path, capsys, monkeypatch):
+    argv = probe_files(tmp_path, 1.0, temp_c=70.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    code, figures, err = run(argv, capsys)
+    assert code == 0 and figures["adjoint_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    code, figures, err = run(argv + ["--temp", 27], capsys)
+    assert code == 0
+    assert figures["adjoint_error_pct"] == pytest.approx(100 * (math.sqrt(343.15 / 300.15) - 1), rel=1e-5)
+
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    code, figures, err = run(argv, capsys)
+    assert code == 0 and figures["adjoint_error_pct"] == pytest.approx(6.92, abs=0.01)
+
+
+def test_noise_adjoint_other_probe(tmp_path, capsys):
+    argv = probe_files(tmp_path, 1.0)
+    code, figures, err = run(argv + ["--probe-ohm", 1e9], capsys)
+    assert code == 1 and figures == {} and "disagrees" in err
+
+    code, figures, err = run(argv + ["--probe-vector", "onoise_rload"], capsys)
+    assert code == 1 and figures == {} and "no plot holds" in err and "onoise_rload" in err
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_bytes(path.read_bytes()[:-100]), "truncated"),
+    (lambda path: path.write_bytes(path.read_bytes()[:60]), "header cut short"),
+    (lambda path: write_raw(path, ac_plots()), "sweeps 201 points"),
+])
+def test_noise_bad_probe_file_fails(tmp_path, capsys, change, message):
+    argv = probe_files(tmp_path, 1.0)
+    change(tmp_path / "probe.raw")
+    code, figures, err = run(argv, capsys)
+    assert code != 0 and figures == {}
+    assert len(err.splitlines()) == 1 and err.startswith("measure: ") and message in err
+
+
+def test_noise_bench_post_script(tmp_path):
+    probe_files(tmp_path, 1.03)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    argv = [sys.executable, "benches/post.py", "noise", "noise.raw", "--ac-file", "ac.raw", "--probe-file", "probe.raw"]
+    good = subprocess.run(argv, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert good.returncode == 0 and good.stderr == ""
+    assert "adjoint_error_pct = 3\n" in good.stdout
+
+    probe_files(tmp_path, 1.2)
+    bad = subprocess.run(argv, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert bad.returncode != 0 and bad.stdout == "" and "disagrees" in bad.stderr
 
 
 def test_tone(tmp_path, capsys):

@@ -44,7 +44,7 @@ def _vector_type(name):
         return "time"
     if name == "frequency":
         return "frequency grid=3"
-    if name.endswith("noise_spectrum"):
+    if name.endswith("noise_spectrum") or name.startswith("onoise_"):
         return "voltage-density"
     if name.startswith("i("):
         return "current"
@@ -148,6 +148,25 @@ def noise_plots():
             },
         ),
     ]
+
+
+PROBE_OHM = 1e12
+
+
+def probe_plots(factor=1.0, temp_c=27.0):
+    """Noise plot and probe AC plot of a 1 TOhm probe whose noise reads factor times its AC prediction."""
+    freq = np.logspace(1, 4, 151)
+    bandpass = butterworth_bandpass(freq, 1000.0, 800.0)
+    transfer = 3e7 * bandpass
+    current = np.sqrt(4 * 1.380649e-23 * (temp_c + 273.15) / PROBE_OHM)
+    probe = factor * current * np.abs(transfer)
+    others = 2e-6 * np.abs(bandpass)
+    noise = {
+        "frequency": freq,
+        "onoise_spectrum": np.sqrt(probe ** 2 + others ** 2),
+        "onoise_rprobe": probe,
+    }
+    return ("Noise Spectral Density Curves", noise), ("AC Analysis", {"frequency": freq, "v(out)": transfer})
 
 
 CASES = {

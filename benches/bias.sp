@@ -1,0 +1,224 @@
+okestag_bias block bench
+
+.param code2=1 code1=0 code0=0 pdstart=1
+
+* supplies and meters
+vsup vsup 0 {vdd}
+vmvdd vsup vddpin 0
+vbench vbench 0 {vdd}
+
+* ptat reference through a bench pmos mirror
+* 4/20 devices, because wider ones gave up to 1.7 % output error from the 0.2 V VDS difference
+bptat pdiode 0 I={10n*(temper+273.15)/300.15}
+xbd pdiode pdiode vbench vbench sky130_fd_pr__pfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbm ibout pdiode vbench vbench sky130_fd_pr__pfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmib ibout ibias 0
+
+* control pins
+* The PD source has no dc value, because ngspice takes it for the transient's operating point
+* and the run would then start active instead of in power-down.
+vpd pdsrc 0 pulse({vdd*pdstart} 0 0.2m 1u 1u 3m 10m)
+rpd pdsrc pd 10k
+vtrim2 trim2src 0 {vdd*code2}
+rtrim2 trim2src trim2 10k
+vtrim1 trim1src 0 {vdd*code1}
+rtrim1 trim1src trim1 10k
+vtrim0 trim0src 0 {vdd*code0}
+rtrim0 trim0src trim0 10k
+
+xbias vddpin 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
+
+* filter core unit sinks
+vsink nout 0 0.45
+xnm1 ns1 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc1 nd1 nc ns1 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn1 nout nd1 0
+xnm2 ns2 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc2 nd2 nc ns2 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn2 nout nd2 0
+xnm3 ns3 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc3 nd3 nc ns3 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn3 nout nd3 0
+xnm4 ns4 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc4 nd4 nc ns4 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn4 nout nd4 0
+xnm5 ns5 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc5 nd5 nc ns5 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn5 nout nd5 0
+xnm6 ns6 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc6 nd6 nc ns6 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn6 nout nd6 0
+xnm7 ns7 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc7 nd7 nc ns7 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn7 nout nd7 0
+xnm8 ns8 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc8 nd8 nc ns8 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn8 nout nd8 0
+xnm9 ns9 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc9 nd9 nc ns9 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn9 nout nd9 0
+xnm10 ns10 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc10 nd10 nc ns10 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vn10 nout nd10 0
+
+* filter core unit sources
+vsource pout 0 {vdd-0.45}
+xpm1 ps1 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc1 pd1 pc ps1 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp1 pd1 pout 0
+xpm2 ps2 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 pd2 pc ps2 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp2 pd2 pout 0
+xpm3 ps3 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc3 pd3 pc ps3 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp3 pd3 pout 0
+xpm4 ps4 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 pd4 pc ps4 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp4 pd4 pout 0
+xpm5 ps5 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc5 pd5 pc ps5 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp5 pd5 pout 0
+xpm6 ps6 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc6 pd6 pc ps6 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp6 pd6 pout 0
+xpm7 ps7 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc7 pd7 pc ps7 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp7 pd7 pout 0
+xpm8 ps8 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc8 pd8 pc ps8 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp8 pd8 pout 0
+xpm9 ps9 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc9 pd9 pc ps9 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp9 pd9 pout 0
+xpm10 ps10 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc10 pd10 pc ps10 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vp10 pd10 pout 0
+
+* output buffer tail
+xtail tail nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vtail tail 0 {vcm}
+
+.control
+set num_threads=1
+* Trapezoidal integration leaves a 1 % offset in the nA unit currents once the step grows.
+option method=gear
+save pd pdb clamp clampb nb nc pb pc ns1 ns2 ns3 ns4 ns5 ns6 ns7 ns8 ns9 ns10 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10
+save vsup vmvdd#branch vmib#branch vn1#branch vn2#branch vn3#branch vn4#branch vn5#branch
+save vn6#branch vn7#branch vn8#branch vn9#branch vn10#branch vp1#branch vp2#branch vp3#branch
+save vp4#branch vp5#branch vp6#branch vp7#branch vp8#branch vp9#branch vp10#branch
+
+* wake, active and power-down from one transient
+tran 2u 5m 0 5u
+let vdd = v(vsup)[0]
+let half = vdd / 2
+let sink = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+let source = (i(vp1) + i(vp2) + i(vp3) + i(vp4) + i(vp5) + i(vp6) + i(vp7) + i(vp8) + i(vp9) + i(vp10)) / 10
+let pins = i(vmvdd) + i(vmib)
+meas tran isink find sink at=3.1m
+meas tran isource find source at=3.1m
+meas tran iactive find i(vmvdd) at=3.1m
+meas tran ioff avg pins from=4.6m to=4.95m
+meas tran tpd when v(pd)=half fall=1
+meas tran tclamp when v(clamp)=half fall=1
+meas tran tsink when sink=0.9*isink rise=1
+meas tran tsource when source=0.9*isource rise=1
+meas tran sinkready find sink at=tclamp
+meas tran sourceready find source at=tclamp
+
+* logic levels, active at 3.1 ms and in power-down at 4.9 ms
+let levels = 1
+foreach node pdb clampb
+  meas tran high find v($node) at=3.1m
+  meas tran low find v($node) at=4.9m
+  let levels = levels * (high gt vdd - 0.05) * (low lt 0.05)
+end
+meas tran high find v(clamp) at=4.9m
+meas tran low find v(clamp) at=3.1m
+let levels = levels * (high gt vdd - 0.05) * (low lt 0.05)
+foreach node nb nc
+  meas tran low find v($node) at=4.9m
+  let levels = levels * (low lt 0.01)
+end
+foreach node pb pc
+  meas tran high find v($node) at=4.9m
+  let levels = levels * (high gt vdd - 0.01)
+end
+
+* unit spread and mirror headroom
+let worst = 0
+let vminn = vdd
+let vminp = vdd
+foreach n 1 2 3 4 5 6 7 8 9 10
+  meas tran unit find i(vn$n) at=3.1m
+  meas tran vsink find v(ns$n) at=3.1m
+  meas tran vsource find v(ps$n) at=3.1m
+  let worst = max(worst, abs(unit / isink - 1))
+  let vminn = min(vminn, vsink)
+  let vminp = min(vminp, vdd - vsource)
+end
+
+let iu_na = isink * 1e9
+let iu_mismatch_pct = worst * 100
+let ip_ratio = isource / isink
+let ibias_active_na = iactive * 1e9
+let ipd_na = ioff * 1e9
+let ready_ms = (tclamp - tpd) * 1e3
+let lag_ms = abs(tsink - tsource) * 1e3
+let ready_fraction = min(sinkready / isink, sourceready / isource)
+let vds_min = min(vminn, vminp)
+let vds_n = vminn
+let vds_p = vminp
+let pd_levels_ok = levels
+set figures = ( "$&iu_na" "$&iu_mismatch_pct" "$&ip_ratio" "$&ibias_active_na" "$&ipd_na" "$&ready_ms" "$&lag_ms" "$&ready_fraction" "$&vds_min" "$&vds_n" "$&vds_p" "$&pd_levels_ok" )
+
+* trim codes from operating points
+alterparam pdstart=0
+reset
+op
+let mid = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+set mid = "$&mid"
+alterparam code2=0
+reset
+op
+let low = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+set low = "$&low"
+alterparam code2=1
+alterparam code1=1
+alterparam code0=1
+reset
+op
+let high = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+set high = "$&high"
+
+* unit outputs at 0.30 V from either rail
+alterparam code1=0
+alterparam code0=0
+reset
+dc vsink 0.3 0.45 0.15
+let sinklow = (i(vn1)[0] / i(vn1)[1] - 1) * 100
+set sinklow = "$&sinklow"
+let top = v(vsup)[0] - 0.3
+let bottom = v(vsup)[0] - 0.45
+dc vsource $&bottom $&top 0.15
+let sourcelow = (i(vp1)[1] / i(vp1)[0] - 1) * 100
+
+* figures
+echo iu_na = $figures[1]
+echo iu_mismatch_pct = $figures[2]
+echo ip_ratio = $figures[3]
+echo ibias_active_na = $figures[4]
+echo ipd_na = $figures[5]
+echo ready_ms = $figures[6]
+echo lag_ms = $figures[7]
+echo ready_fraction = $figures[8]
+echo vds_min = $figures[9]
+echo vds_n = $figures[10]
+echo vds_p = $figures[11]
+echo pd_levels_ok = $figures[12]
+let trim_lo = $low / $mid
+let trim_hi = $high / $mid
+let headroom_n_pct = $sinklow
+let headroom_p_pct = sourcelow
+print trim_lo trim_hi headroom_n_pct headroom_p_pct
+.endc
+.end

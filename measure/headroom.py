@@ -1,0 +1,49 @@
+from .figures import MeasureError, worst
+
+# each VDTA with its Z and low-pass nodes
+SECTIONS = (
+    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la"),
+    ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb"),
+)
+SLICES = ("x1a", "x1b", "x1c", "x2a", "x2b")
+SUPPLY = ("vdd",)
+MID_RAIL = ("xdut.vcm", "vcm")
+
+
+def node_voltage(vectors, *names):
+    """Voltage of the first of names held in an operating-point plot, bare or as v(name)."""
+    for name in names:
+        for key in (name, f"v({name})"):
+            if key in vectors:
+                values = vectors[key]
+                if len(values) != 1:
+                    raise MeasureError(f"node {name} holds {len(values)} points, an operating point holds one")
+                return float(values[0].real)
+    raise MeasureError(f"operating point has no node {' or '.join(names)}")
+
+
+def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
+    """Least quad VDS and source headroom of each FCS slice, keyed by instance path.
+
+    A slice's quads run from its sources sp and sn to the Z node, the low-pass
+    node and the mid-rail, whichever leaves the least VDS.
+    """
+    vdd = node_voltage(vectors, *SUPPLY)
+    vcm = node_voltage(vectors, *MID_RAIL)
+    vds = {}
+    headroom = {}
+    for vdta, z, lowpass in sections:
+        drains = (node_voltage(vectors, z), node_voltage(vectors, lowpass), vcm)
+        for piece in slices:
+            path = f"{vdta}.{piece}"
+            source_p = node_voltage(vectors, f"{path}.sp")
+            source_n = node_voltage(vectors, f"{path}.sn")
+            vds[path] = min(source_p - max(drains), min(drains) - source_n)
+            headroom[path] = min(vdd - source_p, source_n)
+    return vds, headroom
+
+
+def margins(vectors, sections=SECTIONS, slices=SLICES):
+    """Least quad VDS and least source headroom over all FCS slices, in V."""
+    vds, headroom = slice_margins(vectors, sections, slices)
+    return worst(vds, "min")[0], worst(headroom, "min")[0]
