@@ -14,7 +14,7 @@ vpd pd_src 0 0
 
 .control
 set num_threads=1
-dc va -0.3 0.3 2m
+dc va -0.3 0.3 5m
 let iout = vout#branch
 let ioutb = voutb#branch
 write fcs.raw iout ioutb
