@@ -1,38 +1,21 @@
 okestag buffer loop gain into the sampling load
+.include ../spice/okestag_vdta.spice
+.include ../spice/okestag_core.spice
+.include harness.spice
 
-* supplies
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
+vpd pd_src 0 0
+xbias vdd 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
 
-* ptat reference on its own supply
-vbench bench 0 {vdd}
-bptat ptat 0 i=10n*(temper+273.15)/300.15
-xrefdiode ptat ptat bench bench sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefout ibias ptat bench bench sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* power-down low, trim at mid code 100
-vpd pd_drive 0 0
-rpd pd_drive pd 10k
-vtrim2 trim2_drive 0 {vdd}
-rtrim2 trim2_drive trim2 10k
-vtrim1 trim1_drive 0 0
-rtrim1 trim1_drive trim1 10k
-vtrim0 trim0_drive 0 0
-rtrim0 trim0_drive trim0 10k
-
-xbias vdd vss ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
-
-* the filter's Z node as seen by the buffer input
-rz vcm inp 10meg
-cz inp vss 12p
+* the filter core drives the buffer input from the Z node of section B
+rin vcm_src in 10k
+xcore in inp vcm nb nc pb pc clamp clampb vdd 0 okestag_core
 
 * unity-gain loop broken by a series injection between OUT and INN
-xbuf vdd vss inp inn out nb nc pdb clamp clampb vcm okestag_buffer
+xbuf vdd 0 inp inn out nb nc pdb clamp clampb vcm okestag_buffer
 vinject inn out dc 0 ac 1
 
 * sampling load
-xload out vss sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
+xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control
 set num_threads=1

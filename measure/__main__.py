@@ -94,10 +94,24 @@ def _adjoint(args):
     return error
 
 
+def _tone_hz(args):
+    if args.f0 is not None:
+        return args.f0
+    try:
+        with open(args.f0_file) as stream:
+            text = stream.read().split()
+        return float(text[-1])
+    except OSError as error:
+        raise MeasureError(f"{args.f0_file}: cannot read ({error.strerror})") from None
+    except (IndexError, ValueError):
+        raise MeasureError(f"{args.f0_file}: holds no tone frequency") from None
+
+
 def _tone(args):
     time, signal = _vectors(args.file, args.time, args.out)
-    figures = tone_figures(time, signal, args.f0, args.periods)
-    wake = wake_time(time, signal, args.f0, args.release, args.periods)
+    f0 = _tone_hz(args)
+    figures = tone_figures(time, signal, f0, args.periods)
+    wake = wake_time(time, signal, f0, args.release, args.periods)
     return [
         ("amp_mv", figures["amplitude"] * 1e3),
         ("gain_db", gain_db(figures["amplitude"], args.vin_pp)),
@@ -156,7 +170,9 @@ def _parser():
 
     tone = commands.add_parser("tone", help="THD, gain and wake-up time of a tone transient")
     tone.add_argument("file")
-    tone.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
+    frequency = tone.add_mutually_exclusive_group(required=True)
+    frequency.add_argument("--f0", type=float, help="tone frequency, Hz")
+    frequency.add_argument("--f0-file", help="file whose last word is the tone frequency in Hz, as a bench writes it")
     tone.add_argument("--vin-pp", type=float, required=True, help="input amplitude, V peak to peak")
     tone.add_argument("--release", type=float, required=True, help="PD release time, s")
     tone.add_argument("--periods", type=int, default=10, help="periods in the settled window")

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .figures import MeasureError
+from .figures import MeasureError, paired
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -50,12 +50,7 @@ def fcs_gm(ibp, ibn, kp, kn, np_, nn, temp_c):
 
 
 def _sweep(x, iout):
-    x = np.asarray(x, dtype=float)
-    iout = np.asarray(iout, dtype=float)
-    if x.ndim != 1 or x.shape != iout.shape or x.size < 20:
-        raise MeasureError("sweep and current must be equal 1-D arrays of 20 points or more")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(iout))):
-        raise MeasureError("sweep holds a non-finite value")
+    x, iout = paired(x, iout, "sweep and current", 20, "sweep")
     if not np.all(np.diff(x) > 0):
         raise MeasureError("sweep is not increasing")
     if not x[0] < 0 < x[-1]:

@@ -12,13 +12,19 @@ class MeasureError(Exception):
 HALF_POWER_DB = 10 * math.log10(2)
 
 
+def paired(scale, values, names, least, what, dtype=float):
+    """Both as arrays, of one length of at least `least` points, all finite."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=dtype)
+    if scale.ndim != 1 or scale.shape != values.shape or scale.size < least:
+        raise MeasureError(f"{names} must be equal 1-D arrays of {least} points or more")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what} holds a non-finite value")
+    return scale, values
+
+
 def _sweep(freq, response):
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response)
-    if freq.ndim != 1 or freq.shape != response.shape or freq.size < 3:
-        raise MeasureError("frequency and response must be equal 1-D arrays of 3 points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
-        raise MeasureError("sweep holds a non-finite value")
+    freq, response = paired(freq, response, "frequency and response", 3, "sweep", dtype=None)
     if not np.all(np.diff(freq) > 0) or freq[0] <= 0:
         raise MeasureError("frequency sweep is not positive and increasing")
     return freq, response
@@ -95,12 +101,7 @@ def worst(values, sense):
 
 def integrate_noise(freq, density, f_lo, f_hi):
     """RMS of a noise density (V/sqrt(Hz)) integrated from f_lo to f_hi."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise MeasureError("frequency and density must be equal 1-D arrays of 2 points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasureError("noise sweep holds a non-finite value")
+    freq, density = paired(freq, density, "frequency and density", 2, "noise sweep")
     if not np.all(np.diff(freq) > 0):
         raise MeasureError("noise sweep is not increasing in frequency")
     if not f_lo < f_hi:

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .figures import MeasureError
+from .figures import MeasureError, paired
 
 # The 9th harmonic needs more than 18 samples a period. Fewer than 20 raw
 # points a period means the interpolated record cannot carry the harmonics.
@@ -16,12 +16,7 @@ HARMONICS = 9
 
 
 def _record(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal must be equal 1-D arrays of 2 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("transient holds a non-finite value")
+    time, signal = paired(time, signal, "time and signal", 2, "transient")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not increasing")
     return time, signal

@@ -6,6 +6,8 @@ xa IN LA ZA LA ZA VCM NB NC PB PC VDD VSS okestag_vdta
 * section B, 1336 Hz, driven from ZA
 xb ZA LB ZB LB ZB VCM NB NC PB PC VDD VSS okestag_vdta
 
+* capacitor arrays typed out by scripts/core_caps.tcl
+
 * c1a
 xc1a1 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.83
 xc1a2 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.83

@@ -8,21 +8,10 @@ import numpy as np
 import pytest
 
 from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, ac_plots, noise_plots, probe_plots, write_raw
-from measure.__main__ import main
+from conftest import run_cli as run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_DIR = ROOT / "tests" / "cases"
-
-
-def run(argv, capsys):
-    code = main([str(arg) for arg in argv])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        figures[name] = float(value)
-    return code, figures, err
 
 
 def test_ac(capsys):
@@ -158,6 +147,23 @@ def test_tone(tmp_path, capsys):
     assert figures["amp_mv"] == pytest.approx(30.0, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
     assert abs(figures["wake_ms"] - tau * math.log(20) * 1e3) <= 1.0
+
+
+def test_tone_frequency_from_file(tmp_path, capsys):
+    f0 = 997.06
+    time = np.linspace(0.0, 31e-3, 31 * 200 + 1)
+    signal = 0.9 + 0.015 * np.sin(2 * np.pi * f0 * time)
+    write_raw(tmp_path / "tone.raw", [("Transient Analysis", {"time": time, "v(out)": signal})])
+    (tmp_path / "tone_hz.txt").write_text(f"{f0}\n")
+    code, figures, err = run(["tone", tmp_path / "tone.raw", "--f0-file", tmp_path / "tone_hz.txt",
+                              "--vin-pp", 0.03, "--release", 0], capsys)
+    assert code == 0 and err == ""
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
+
+    (tmp_path / "tone_hz.txt").write_text("tone: no band edges\n")
+    code, figures, err = run(["tone", tmp_path / "tone.raw", "--f0-file", tmp_path / "tone_hz.txt",
+                              "--vin-pp", 0.03, "--release", 0], capsys)
+    assert code != 0 and figures == {} and "no tone frequency" in err
 
 
 @pytest.mark.parametrize("argv", [

@@ -7,7 +7,7 @@ import pytest
 import measure.fcs
 from make_cases import fcs_transfer, write_raw
 from measure import DRAWN_RATIO, MeasureError, fcs_fit, read_raw
-from measure.__main__ import main
+from conftest import run_cli as run
 
 FIXTURE_DIR = Path(__file__).resolve().parent / "fixtures"
 SWEEP = np.linspace(-0.3, 0.3, 301)
@@ -24,17 +24,6 @@ def expected_gm(parameters, temp_c=27.0):
     p = parameters
     return (p["ibp"] * p["kp"] / (1 + p["kp"]) ** 2 / (p["np"] * ut)
             + p["ibn"] * p["kn"] / (1 + p["kn"]) ** 2 / (p["nn"] * ut))
-
-
-def run(argv, capsys):
-    code = main([str(arg) for arg in argv])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, line
-        figures[name] = float(value)
-    return code, figures, err
 
 
 @pytest.mark.parametrize("temp_c", [0.0, 27.0, 70.0])
