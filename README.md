@@ -34,7 +34,7 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 | function | at least -3, at most 3 | dB | -1.357 | -1.503 | -1.321 |  | met on the schematic |
 | power | at most 1.1 | uW | 0.261 |  |  |  | met on the schematic |
 | pd_current | at most 10 | nA |  |  | 0.2629 |  | met on the schematic |
-| buffer_stability | at least 60 | deg | 85.89 | 86.32 | 85.43 |  | met on the schematic |
+| buffer_stability | at least 60 | deg | 85.8 | 86.23 | 85.34 |  | met on the schematic |
 | quad_vds | at least 0.15 | V | 0.3362 | 0.4113 | 0.1482 |  | missed on the schematic |
 | source_headroom | at least 0.3 | V | 0.5162 | 0.3156 | 0.6486 |  | met on the schematic |
 | vcm_ripple | at most 2 | % | 0.7853 | 0.7327 | 0.8337 |  | met on the schematic |
@@ -57,7 +57,13 @@ The crossings of the specification's ranges were run once outside CI with `signo
 | ss 1.62 V 0 C, low MIM | 1071.1 | 812.8 | -1.32 | 1.85 | 1.87 | 85.4 | 0.411 | 0.316 |
 | ff 1.98 V 70 C, high MIM | 931.9 | 734.5 | -1.55 | 1.50 | 3.22 | 86.3 | 0.148 | 0.649 |
 
-The open items are listed in signoff/pending, which CI prints. Each section's peak gain is below its designed gm1/gm2 of 1.5, so the cascade passes f0 at about -1.4 dB rather than 0 dB (see doc/notes/section-gain-loss.md).
+The open items are listed in signoff/pending, which CI prints. Each section's peak gain is below its designed gm1/gm2 of 1.5, so the cascade passes f0 at about -1.4 dB rather than 0 dB. The design note on the section gain loss gives what is known of the cause.
+
+![response at the three corners](doc/plots/response.png)
+
+![tone at f0 through wake-up](doc/plots/wake_up.png)
+
+Both plots are drawn by `python3 scripts/plot_datasheet.py` from the raw files of the same sign-off run (schematic).
 
 ## Pins
 
