@@ -2,7 +2,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/okestag_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise tone supply stab bias fcs
 
-.PHONY: all setup netlist tt test clean
+.PHONY: all setup netlist tt test plots clean
 
 all: netlist
 
@@ -26,3 +26,7 @@ test: setup
 
 tt: setup netlist
 	for bench in $(BENCHES); do signoff sim signoff/okestag.toml $$bench --corner tt || exit 1; done
+
+plots: setup
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 scripts/plot_datasheet.py

@@ -63,7 +63,7 @@ The open items are listed in signoff/pending, which CI prints. Each section's pe
 
 ![tone at f0 through wake-up](doc/plots/wake_up.png)
 
-Both plots are drawn by `python3 scripts/plot_datasheet.py` from the raw files of the same sign-off run (schematic).
+Both plots are drawn by `make plots` from the raw files of the same sign-off run (schematic).
 
 ## Pins
 
