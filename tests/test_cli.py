@@ -11,25 +11,24 @@ from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, ac_plots, noise_plots, pr
 from conftest import run_cli as run
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE_DIR = ROOT / "tests" / "cases"
 
 
-def test_ac(capsys):
-    code, figures, err = run(["ac", CASE_DIR / "ac_binary.raw"], capsys)
+def test_ac(case_dir, capsys):
+    code, figures, err = run(["ac", case_dir / "ac_binary.raw"], capsys)
     assert code == 0 and err == ""
     assert figures["f0_hz"] == pytest.approx(1000.0, rel=0.005)
     assert figures["bw_hz"] == pytest.approx(800.0, rel=0.005)
     assert figures["peak_db"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_ac_other_vector(capsys):
-    code, figures, err = run(["ac", CASE_DIR / "ac_binary.raw", "--out", "v(in)"], capsys)
+def test_ac_other_vector(case_dir, capsys):
+    code, figures, err = run(["ac", case_dir / "ac_binary.raw", "--out", "v(in)"], capsys)
     assert code == 1 and figures == {}
     assert "edge" in err and len(err.splitlines()) == 1
 
 
-def test_noise(capsys):
-    code, figures, err = run(["noise", CASE_DIR / "noise_ascii.raw"], capsys)
+def test_noise(case_dir, capsys):
+    code, figures, err = run(["noise", case_dir / "noise_ascii.raw"], capsys)
     vout = NOISE_DENSITY * math.sqrt(10e3 - 10.0)
     assert code == 0 and err == ""
     assert figures["vout_uvrms"] == pytest.approx(vout * 1e6, rel=1e-5)
@@ -169,22 +168,22 @@ def test_tone_frequency_from_file(tmp_path, capsys):
 @pytest.mark.parametrize("argv", [
     ["ac", "absent.raw"],
     ["ac", "tests/cases/make_cases.py"],
-    ["ac", "tests/cases/ac_binary.raw", "--out", "v(nothing)"],
-    ["noise", "tests/cases/ac_binary.raw"],
-    ["tone", "tests/cases/tran_binary.raw", "--f0", "1000", "--vin-pp", "0.03", "--release", "0"],
-    ["tone", "tests/cases/tran_binary.raw", "--f0", "1000"],
+    ["ac", "{cases}/ac_binary.raw", "--out", "v(nothing)"],
+    ["noise", "{cases}/ac_binary.raw"],
+    ["tone", "{cases}/tran_binary.raw", "--f0", "1000", "--vin-pp", "0.03", "--release", "0"],
+    ["tone", "{cases}/tran_binary.raw", "--f0", "1000"],
     ["ac"],
-    ["spectrum", "tests/cases/ac_binary.raw"],
+    ["spectrum", "{cases}/ac_binary.raw"],
 ])
-def test_bad_input_prints_one_line_and_no_figure(argv, capsys, monkeypatch):
+def test_bad_input_prints_one_line_and_no_figure(argv, case_dir, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    code, figures, err = run(argv, capsys)
+    code, figures, err = run([arg.format(cases=case_dir) for arg in argv], capsys)
     assert code != 0 and figures == {}
     assert len(err.splitlines()) == 1 and err.startswith("measure: ")
 
 
-def test_module_entry_point():
-    good = subprocess.run([sys.executable, "-m", "measure", "ac", "tests/cases/ac_binary.raw"],
+def test_module_entry_point(case_dir):
+    good = subprocess.run([sys.executable, "-m", "measure", "ac", case_dir / "ac_binary.raw"],
                           cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0 and "f0_hz = " in good.stdout and good.stderr == ""
     bad = subprocess.run([sys.executable, "-m", "measure", "ac", "absent.raw"],

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +8,6 @@ from make_cases import fcs_transfer, write_raw
 from measure import DRAWN_RATIO, MeasureError, fcs_fit, read_raw
 from conftest import run_cli as run
 
-FIXTURE_DIR = Path(__file__).resolve().parent / "fixtures"
 SWEEP = np.linspace(-0.3, 0.3, 301)
 SLICE = {"ibp": 2.45e-9, "ibn": 2.47e-9, "kp": 0.27, "kn": 0.26, "np": 1.55, "nn": 1.25}
 NAMES = ("ibp", "ibn", "kp", "kn", "np", "nn")
@@ -172,9 +170,9 @@ def test_command_on_short_sweep(tmp_path, capsys):
     assert code == 1 and figures == {} and "plateau" in err
 
 
-def test_ngspice_fixture():
+def test_ngspice_fixture(fcs_slice_raw):
     # lvt units at tt, 27 C, fed by ideal 2.5 nA sources
-    (plot,) = read_raw(FIXTURE_DIR / "fcs_slice.raw")
+    (plot,) = read_raw(fcs_slice_raw)
     assert plot.name == "DC transfer characteristic"
     assert list(plot.vectors) == ["v(v-sweep)", "i(iout)", "i(ioutb)"]
     x, iout = plot.vectors["v(v-sweep)"], plot.vectors["i(iout)"]

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,16 +6,14 @@ import pytest
 from make_cases import CASES
 from measure import RawFileError, find_plot, read_raw
 
-CASE_DIR = Path(__file__).resolve().parent / "cases"
-FIXTURE_DIR = Path(__file__).resolve().parent / "fixtures"
 BOLTZMANN = 1.380649e-23
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_case_reads_back_exactly(name):
+def test_case_reads_back_exactly(name, case_dir):
     make, _ = CASES[name]
     expected = make()
-    plots = read_raw(CASE_DIR / name)
+    plots = read_raw(case_dir / name)
     assert [plot.name for plot in plots] == [plotname for plotname, _ in expected]
     for plot, (_, vectors) in zip(plots, expected):
         assert list(plot.vectors) == list(vectors)
@@ -44,29 +41,29 @@ def rc_checks(plots):
     assert np.allclose(noise["onoise_spectrum"], thermal * np.abs(pole), rtol=1e-5, atol=0)
 
 
-def test_ngspice_binary_fixture():
-    rc_checks(read_raw(FIXTURE_DIR / "rc_binary.raw"))
+def test_ngspice_binary_fixture(rc_dir):
+    rc_checks(read_raw(rc_dir / "rc_binary.raw"))
 
 
-def test_ngspice_ascii_fixture():
-    rc_checks(read_raw(FIXTURE_DIR / "rc_ascii.raw"))
+def test_ngspice_ascii_fixture(rc_dir):
+    rc_checks(read_raw(rc_dir / "rc_ascii.raw"))
 
 
-def test_ngspice_binary_and_ascii_agree():
-    for binary, ascii in zip(read_raw(FIXTURE_DIR / "rc_binary.raw"), read_raw(FIXTURE_DIR / "rc_ascii.raw")):
+def test_ngspice_binary_and_ascii_agree(rc_dir):
+    for binary, ascii in zip(read_raw(rc_dir / "rc_binary.raw"), read_raw(rc_dir / "rc_ascii.raw")):
         assert binary.name == ascii.name and list(binary.vectors) == list(ascii.vectors)
         for name in binary.vectors:
             assert np.allclose(binary.vectors[name], ascii.vectors[name], rtol=1e-14, atol=1e-300)
 
 
-def test_ngspice_batch_fixture():
+def test_ngspice_batch_fixture(rc_dir):
     # The batch rawfile leaves junk in the imaginary part of the frequency.
-    data = (FIXTURE_DIR / "rc_batch.raw").read_bytes()
+    data = (rc_dir / "rc_batch.raw").read_bytes()
     start = data.index(b"Binary:\n") + len(b"Binary:\n")
     assert np.frombuffer(data, dtype="<f8", count=2, offset=start)[1] != 0.0
 
-    (plot,) = read_raw(FIXTURE_DIR / "rc_batch.raw")
-    reference = read_raw(FIXTURE_DIR / "rc_binary.raw")[0]
+    (plot,) = read_raw(rc_dir / "rc_batch.raw")
+    reference = read_raw(rc_dir / "rc_binary.raw")[0]
     assert plot.name == "AC Analysis" and list(plot.vectors) == ["frequency", "v(out)"]
     assert plot.vectors["frequency"].dtype == float
     assert np.array_equal(plot.vectors["frequency"], reference.vectors["frequency"])
@@ -104,8 +101,8 @@ def test_repeated_vector_is_merged(tmp_path):
         read_raw(path)
 
 
-def test_find_plot():
-    plots = read_raw(FIXTURE_DIR / "rc_binary.raw")
+def test_find_plot(rc_dir):
+    plots = read_raw(rc_dir / "rc_binary.raw")
     assert find_plot(plots, "frequency", "onoise_spectrum").name == "Noise Spectral Density Curves"
     assert find_plot(plots, "TIME", "v(out)").name == "Transient Analysis"
     with pytest.raises(RawFileError, match="no plot holds"):
@@ -188,23 +185,23 @@ GARBLED = [
 
 @pytest.mark.parametrize("name, change, message", TRUNCATED + GARBLED,
                          ids=[f"{name}: {message}" for name, _, message in TRUNCATED + GARBLED])
-def test_bad_case_raises(tmp_path, name, change, message):
-    path = copy_with(tmp_path, CASE_DIR / name, change)
+def test_bad_case_raises(tmp_path, case_dir, name, change, message):
+    path = copy_with(tmp_path, case_dir / name, change)
     with pytest.raises(RawFileError, match=message) as caught:
         read_raw(path)
     assert str(path) in str(caught.value)
 
 
-def test_fixture_count_too_high_raises(tmp_path):
+def test_fixture_count_too_high_raises(tmp_path, rc_dir):
     for name in ("rc_binary.raw", "rc_ascii.raw"):
-        path = copy_with(tmp_path, FIXTURE_DIR / name, replace_once(b"No. Points: 21", b"No. Points: 22"))
+        path = copy_with(tmp_path, rc_dir / name, replace_once(b"No. Points: 21", b"No. Points: 22"))
         with pytest.raises(RawFileError):
             read_raw(path)
 
 
-def test_fixture_cut_between_plots_raises(tmp_path):
+def test_fixture_cut_between_plots_raises(tmp_path, rc_dir):
     def cut(data):
         return data[:data.index(b"Title:", 10) + 40]
     for name in ("rc_binary.raw", "rc_ascii.raw"):
         with pytest.raises(RawFileError, match="header cut short"):
-            read_raw(copy_with(tmp_path, FIXTURE_DIR / name, cut))
+            read_raw(copy_with(tmp_path, rc_dir / name, cut))

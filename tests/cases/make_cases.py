@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-# Generates the raw file cases in this folder (tran_binary.raw, ac_binary.raw,
-# noise_ascii.raw) from known data. Run it from any folder.
+# Writes the raw file cases (tran_binary.raw, ac_binary.raw, noise_ascii.raw)
+# from known data into the folder given. The tests write their own copies at run time.
 
+import sys
 import time
 from pathlib import Path
 
 import numpy as np
-
-HERE = Path(__file__).resolve().parent
 
 
 def butterworth_bandpass(freq, f0, bandwidth):
@@ -176,7 +175,16 @@ CASES = {
 }
 
 
-if __name__ == "__main__":
+def write_cases(folder):
+    paths = []
     for name, (plots, binary) in CASES.items():
-        write_raw(HERE / name, plots(), binary)
-        print(HERE / name)
+        write_raw(folder / name, plots(), binary)
+        paths.append(folder / name)
+    return paths
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    for path in write_cases(Path(sys.argv[1])):
+        print(path)

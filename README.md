@@ -116,5 +116,5 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | spice/ | okestag_vdta, okestag_core (capacitor arrays typed out by scripts/core_caps.tcl) and the macro okestag |
 | benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, and their post scripts |
 | measure/ | measurement code that reads ngspice raw files and prints figures |
-| tests/ | pytest cases; tests/cases holds inputs written here, tests/fixtures files written by ngspice |
+| tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time |
 | doc/ | design review, design notes |
