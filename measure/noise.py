@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .fcs import BOLTZMANN
-from .figures import MeasureError
+from .figures import MeasureError, paired
 
 # ngspice 45's .noise does not always agree with an AC analysis of the same
 # deck, for instance when its own operating point falls back to a transient
@@ -28,13 +28,8 @@ def adjoint_error(freq, density, transimpedance, resistance, temp_c):
     transimpedance the magnitude of the output voltage per ampere injected at
     the resistor's node (Ohm), both on the same frequencies.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    transimpedance = np.asarray(transimpedance, dtype=float)
-    if freq.ndim != 1 or freq.size < 1 or density.shape != freq.shape or transimpedance.shape != freq.shape:
-        raise MeasureError("frequency, density and transimpedance must be equal 1-D arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density)) and np.all(np.isfinite(transimpedance))):
-        raise MeasureError("probe sweep holds a non-finite value")
+    freq, density = paired(freq, density, "frequency and density", 1, "probe sweep")
+    freq, transimpedance = paired(freq, transimpedance, "frequency and transimpedance", 1, "probe sweep")
     if np.any(density < 0):
         raise MeasureError("probe noise density holds a negative value")
     if not np.all(transimpedance > 0):
