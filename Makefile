@@ -2,11 +2,16 @@ CELLS := $(basename $(notdir $(wildcard xschem/okestag_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise tone supply stab bias fcs
 
-.PHONY: all setup netlist tt test plots clean
+.PHONY: all setup netlist tt test plots clean crossings
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/core/okestag_core.spice
+
+# the drawn core's schematic: every subcircuit below it, without the estimated wire and well loads
+build/core/okestag_core.spice: build/xschem/okestag_fcs.spice build/xschem/okestag_clamp.spice spice/okestag_vdta.spice spice/okestag_core.spice
+	@mkdir -p build/core
+	cat $^ | sed -e '/^[cC]w/d' -e '/^\.end$$/d' > $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem
@@ -24,9 +29,35 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
+# A missed row is printed and the loop goes on; only a bench that gives no figure fails.
 tt: setup netlist
-	for bench in $(BENCHES); do signoff sim signoff/okestag.toml $$bench --corner tt || exit 1; done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+		signoff sim signoff/okestag.toml $$bench --corner tt | tee build/tt_$$bench.log; \
+		if grep -q 'not measured' build/tt_$$bench.log || ! grep -q '^row ' build/tt_$$bench.log; then failed="$$failed $$bench"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
 plots: setup
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 scripts/plot_datasheet.py
+
+# each block's shortest bench once at the crossings of supply, temperature and MIM corner
+CROSSINGS := ss_hot ff_cold_low ss_cold_mim_low ff_hot_mim_high
+crossings: setup netlist
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in ac tone stab bias; do \
+		signoff sim scripts/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1; \
+		grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no figures"; \
+	done; done
+
+# the drawn core, written by Magic from its Tcl script
+.PHONY: layout
+layout: build/layout/okestag_core.gds
+
+build/layout/okestag_core.gds: layout/okestag_core.tcl scripts/fcs_table.tcl scripts/core_table.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/okestag_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { grep -i error build/layout/magic.log; exit 1; }

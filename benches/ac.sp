@@ -17,10 +17,12 @@ vpd pd_src 0 0
 set num_threads=1
 op
 write op.raw v(vdd) v(vcm) all
+let ibias_na = i(vibias) * 1e9
+print ibias_na
 ac dec 50 10 100k
 let section_a = v(xdut.xcore.za)/v(in)
 let section_b = v(xdut.zb)/v(xdut.xcore.za)
-write ac.raw v(out) section_a section_b
+write ac.raw v(out) v(in) section_a section_b
 meas ac vcm_ripple find vm(vcm) at=1000
 let vcm_ripple_pct = vcm_ripple * 100
 print vcm_ripple_pct

@@ -6,11 +6,11 @@ vidd vdd_src vdd 0
 vcmsrc vcm_src 0 {vcm}
 rcm vcm_src vcm 50k
 
-* ptat reference mirrored from a supply of the bench's own
+* ptat reference of the chip, 10 nA at 27 C
+* behavioural, so that the mismatch run draws nothing for it, with the knee and the
+* 20 V early voltage of a weak-inversion pmos mirror output
 vbench vbench 0 {vdd}
-bptat ptat 0 i={10n*(temper+273.15)/300.15}
-xmref ptat ptat vbench vbench sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmout ibias_src ptat vbench vbench sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+bptat vbench ibias_src i=10n*(temper+273.15)/300.15*(1-exp(-max(v(vbench,ibias_src),0)/0.0258))*(1+(v(vbench,ibias_src)-1.3)/20)
 vibias ibias_src ibias 0
 
 * trim at mid code 100
