@@ -30,7 +30,7 @@ test: setup
 	python3 -m pytest -q tests
 
 # A missed row is printed and the loop goes on; only a bench that gives no figure fails.
-tt: setup netlist
+tt: setup netlist layout
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim signoff/okestag.toml $$bench --corner tt | tee build/tt_$$bench.log; \
@@ -38,13 +38,14 @@ tt: setup netlist
 	done; \
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed"; exit 1; fi
 
-plots: setup
+plots: setup layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 scripts/plot_datasheet.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py
 
 # each block's shortest bench once at the crossings of supply, temperature and MIM corner
 CROSSINGS := ss_hot ff_cold_low ss_cold_mim_low ff_hot_mim_high
-crossings: setup netlist
+crossings: setup netlist layout
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in ac tone stab bias; do \
 		signoff sim scripts/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner \

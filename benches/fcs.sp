@@ -1,4 +1,5 @@
 okestag floating current source slice, dc transfer
+.include ../build/xschem/okestag_fcs.spice
 .include harness.spice
 
 xbias vdd 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias

@@ -21,7 +21,7 @@ def main():
     vds, headroom = margins(op)
     print(f"quad_vds_min_v = {vds:.4g}")
     print(f"source_headroom_v = {headroom:.4g}")
-    return measure_main(["ac", os.path.join(folder, "ac.raw")])
+    return measure_main(["ac", os.path.join(folder, "ac.raw"), "--input", "v(in)"])
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .fcs import DRAWN_RATIO, fcs_fit
-from .figures import MeasureError, bandpass_figures, integrate_noise, peak_gain
+from .figures import MeasureError, bandpass_figures, gain_at_db, integrate_noise, peak_gain
 from .noise import ADJOINT_LIMIT, adjoint_error
 from .raw import RawFileError, find_plot, read_raw
 from .tone import gain_db, tone_figures, wake_time
@@ -57,9 +57,18 @@ def _temperature(args):
 
 
 def _ac(args):
-    freq, response = _vectors(args.file, args.freq, args.out)
+    if args.input is None:
+        freq, response = _vectors(args.file, args.freq, args.out)
+    else:
+        freq, response, drive = _vectors(args.file, args.freq, args.out, args.input)
     figures = bandpass_figures(freq, response)
-    return [(name, figures[name]) for name in ("f0_hz", "bw_hz", "q", "f_lower_hz", "f_upper_hz", "peak_db", "peak_hz")]
+    names = ("f0_hz", "bw_hz", "q", "f_lower_hz", "f_upper_hz", "peak_db", "peak_hz")
+    printed = [(name, figures[name]) for name in names]
+    if args.input is not None:
+        if np.any(drive == 0):
+            raise MeasureError(f"{args.input} is zero at some frequency")
+        printed.append(("gain_f0_db", gain_at_db(freq, response / drive, figures["f0_hz"])))
+    return printed
 
 
 def _noise(args):
@@ -148,6 +157,8 @@ def _parser():
     ac.add_argument("file")
     ac.add_argument("--freq", default="frequency")
     ac.add_argument("--out", default="v(out)")
+    ac.add_argument("--input", metavar="VECTOR",
+                    help="input of the filter; adds gain_f0_db, |out/input| at the geometric-mean f0")
     ac.set_defaults(run=_ac)
 
     noise = commands.add_parser("noise", help="integrated noise, output and input referred")

@@ -80,6 +80,15 @@ def bandpass_figures(freq, response):
     }
 
 
+def gain_at_db(freq, response, at_hz):
+    """|response| in dB at at_hz, interpolated in dB against log frequency."""
+    freq, response = _sweep(freq, response)
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"{at_hz:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    db = 20 * np.log10(np.maximum(np.abs(response), 1e-300))
+    return float(np.interp(math.log10(at_hz), np.log10(freq), db))
+
+
 def worst(values, sense):
     """Return (value, key) of the worst entry against a limit of type sense.
 

@@ -26,7 +26,8 @@ def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
     """Least quad VDS and source headroom of each FCS slice, keyed by instance path.
 
     A slice's quads run from its sources sp and sn to the Z node, the low-pass
-    node and the mid-rail, whichever leaves the least VDS.
+    node and the mid-rail, whichever leaves the least VDS. The extracted core is
+    flat, and its source nodes carry the slice's path joined by underscores.
     """
     vdd = node_voltage(vectors, *SUPPLY)
     vcm = node_voltage(vectors, *MID_RAIL)
@@ -36,8 +37,9 @@ def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
         drains = (node_voltage(vectors, z), node_voltage(vectors, lowpass), vcm)
         for piece in slices:
             path = f"{vdta}.{piece}"
-            source_p = node_voltage(vectors, f"{path}.sp")
-            source_n = node_voltage(vectors, f"{path}.sn")
+            flat = f"{path.rsplit('.', 2)[0]}.{vdta.rsplit('.', 1)[1]}_{piece}"
+            source_p = node_voltage(vectors, f"{path}.sp", f"{flat}_sp")
+            source_n = node_voltage(vectors, f"{path}.sn", f"{flat}_sn")
             vds[path] = min(source_p - max(drains), min(drains) - source_n)
             headroom[path] = min(vdd - source_p, source_n)
     return vds, headroom

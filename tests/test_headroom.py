@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -63,6 +64,14 @@ def test_bare_names_and_inner_mid_rail():
     vectors["xdut.vcm"] = np.array([0.6])
     vds, headroom = margins(vectors)
     assert vds == pytest.approx(0.1) and headroom == pytest.approx(0.35)
+
+
+def test_flat_names_of_the_extracted_core():
+    vectors = {re.sub(r"\.(x[ab])\.(x[12][abc])\.(s[pn])\)$", r".\1_\2_\3)", name): value
+               for name, value in operating_point(LAST, FIRST).items()}
+    assert "v(xdut.xcore.xb_x2b_sp)" in vectors
+    vds, headroom = margins(vectors)
+    assert vds == pytest.approx(1.15 - 0.9) and headroom == pytest.approx(0.35)
 
 
 def test_missing_node_raises():

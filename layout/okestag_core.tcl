@@ -1,0 +1,428 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts fcs_table.tcl]
+source [file join $root scripts core_table.tcl]
+
+# drawing helpers, in um on the 5 nm grid
+proc grid {value} {
+    expr {round($value * 200) / 200.0}
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc hwire {layer x0 x1 y {width 0.32}} {
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y0 y1 {width 0.32}} {
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
+}
+
+proc via {type x y} {
+    if {$type eq "via4"} {
+        hwire m4 [expr {$x - 0.8}] [expr {$x + 0.8}] $y 1.6
+        hwire m5 [expr {$x - 0.8}] [expr {$x + 0.8}] $y 1.6
+    }
+    set half [dict get {via1 0.16 via2 0.2 via3 0.2 via4 0.6} $type]
+    hwire $type [expr {$x - $half}] [expr {$x + $half}] $y [expr {2 * $half}]
+}
+
+# tap strip of kind n or p, contacted up to metal1
+proc tap {kind x0 y0 x1 y1} {
+    rect ${kind}subdiff $x0 $y0 $x1 $y1
+    foreach layer [list locali ${kind}sc m1 mcon] inset {0.04 0.12 0.04 0.12} {
+        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+# kit devices: one cell for each size, measured once; rows are addressed by the pad centre line
+proc device {kind model w l} {
+    global dev
+    box values 0 0 0 0
+    if {$model eq "cap_mim_m3_1"} {
+        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l guard 0 topc 1 botc 0
+    }
+    set cell [instance list celldef proto]
+    select cell proto
+    delete
+    load $cell
+    set measure {}
+    set layers [dict get {pfet_01v8_lvt {pfetlvt poly m1} pfet_01v8 {pfet poly m1}
+        nfet_01v8_lvt {nfetlvt poly m1} nfet_01v8 {nfet poly m1} cap_mim_m3_1 mimcap} $model]
+    foreach layer $layers {
+        box values -100um -100um 100um 100um
+        select area $layer
+        lappend measure {*}[select bbox]
+        select clear
+    }
+    load okestag_core
+    lassign $measure x0 y0 x1 y1 - bottom - top - - - strip
+    set centre [expr {($y0 + $y1) / 2.0}]
+    set dev($kind) [dict create cell $cell x0 $x0 y0 $y0 x1 $x1 y1 $y1 centre $centre]
+    if {[llength $layers] > 1} {
+        dict set dev($kind) lo [expr {min($bottom, $y0) - $centre}]
+        dict set dev($kind) hi [expr {max($top, $strip + 0.05, $y1) - $centre}]
+        dict set dev($kind) gate [expr {$strip - 0.115 - $centre}]
+    }
+}
+
+proc place {kind x ym} {
+    global dev
+    getcell [dict get $dev($kind) cell] child 0 0 parent [grid $x]um [grid [expr {$ym - [dict get $dev($kind) centre]}]]um
+}
+
+# a device at x on centre line ym: west pad, east pad, gate strip
+proc pads {kind x ym} {
+    global dev
+    dict with dev($kind) {
+        return [list [expr {$x + $x0 - 0.26}] [expr {$x + $x0 - 0.03}] [expr {$x + $x1 + 0.03}] \
+            [expr {$x + $x1 + 0.26}] [expr {$ym + $gate}]]
+    }
+}
+
+# centre lines of rows of the given devices, stacked from the cursor y up
+proc stack {kinds count} {
+    global dev y
+    set lo 0
+    set hi 0
+    foreach kind $kinds {
+        set lo [expr {min($lo, [dict get $dev($kind) lo])}]
+        set hi [expr {max($hi, [dict get $dev($kind) hi])}]
+    }
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {$y + 0.15 - $lo}]
+        set y [expr {$y + ceil(($hi - $lo + 0.3) * 20) / 20.0}]
+    }
+    return $rows
+}
+
+drc off
+units microns
+cellname create okestag_core
+load okestag_core
+
+lassign $fcs(pquad) model w pquad_l
+device pquad $model $w $pquad_l
+lassign $fcs(nquad) model w nquad_l
+device nquad $model $w $nquad_l
+lassign $fcs(mirror) w mirror_l
+device pmirror pfet_01v8 $w $mirror_l
+device nmirror nfet_01v8 $w $mirror_l
+lassign $fcs(cascode) w cascode_l
+device pcascode pfet_01v8 $w $cascode_l
+device ncascode nfet_01v8 $w $cascode_l
+device pclamp pfet_01v8 0.42 1
+device nclamp nfet_01v8 0.42 1
+
+# placement: slot order, and each group's centroid in slots
+set order {D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D}
+set centroids {A1 6 B1 6 A2 6 B2 6 A 6 B 6}
+foreach {group centroid} $centroids {
+    set slots [lsearch -all -regexp $order "^$group"]
+    if {[tcl::mathop::+ {*}$slots] != $centroid * [llength $slots]} {
+        error "group $group is not centred on slot $centroid"
+    }
+}
+
+# slice ports A B OUT OUTB on the core's nets
+array set ports {
+    A1 {IN LA ZA VCM}
+    A2 {VCM ZA ZA LA}
+    B1 {ZA LB ZB VCM}
+    B2 {VCM ZB ZB LB}
+}
+
+# followers common-centroid among the output units: spread evenly, the second half mirrors the first
+set positions [expr {$fcs(followers) + $fcs(outputs)}]
+set followers {}
+for {set i 0} {$i < $fcs(followers)} {incr i} {
+    set j [expr {min($i, $fcs(followers) - 1 - $i)}]
+    set p [expr {int(($j + 0.5) * $positions / $fcs(followers))}]
+    lappend followers [expr {$i == $j ? $p : $positions - 1 - $p}]
+}
+if {2 * [tcl::mathop::+ {*}$followers] != $fcs(followers) * ($positions - 1)} {
+    error "followers $followers are not centred among $positions quad units"
+}
+
+# slot columns: tail strip, mirror and cascode, quads, all ending at the source strips on edge
+set edge [expr {max($mirror_l + $cascode_l + 1.92, $pquad_l + 2.1, $nquad_l + 1.02)}]
+set mirror_x [expr {$edge - $cascode_l - 0.9 - $mirror_l / 2.0}]
+set cascode_x [expr {$edge - $cascode_l / 2.0}]
+set tail_strip [expr {$mirror_x - $mirror_l / 2.0 - 1.02}]
+set nquad_strip [expr {$edge - $nquad_l - 1.02}]
+set pquad_strip [expr {$edge - $pquad_l - 1.02}]
+set pitch [expr {$edge + 1.62}]
+set tracks {}
+for {set i 0} {$i < 4} {incr i} {
+    lappend tracks [expr {$edge - min($pquad_l, $nquad_l) + 1.0 + $i}]
+}
+set clamps [expr {[llength $order] * $pitch}]
+set width [expr {$clamps + 8}]
+
+# rows from the bottom
+set bus(VSS) 0.6
+set bus(NB) 2.0
+set bus(NC) 3.4
+set y 4.4
+set nband [list $y]
+set ntail [stack {nmirror ncascode} $fcs(tail_units)]
+lappend nband $y
+set link [expr {$y + 0.1}]
+set y [expr {$y + 0.8}]
+set nquad [stack nquad [expr {$positions + 2}]]
+set nquad_top $y
+set y [expr {$y + 1.5}]
+foreach net {LB ZB LA ZA VCM IN} {
+    set bus($net) [expr {$y + 2.0}]
+    set y [expr {$y + 3.0}]
+}
+set y [expr {$y + 0.8}]
+set pwell [list $y]
+set pquad [stack pquad [expr {$positions + 2}]]
+lappend pwell $y
+set y [expr {$y + 2.0}]
+set pband [list $y]
+set ptail [stack {pmirror pcascode} $fcs(tail_units)]
+lappend pband $y
+set bus(PC) [expr {$y + 0.6}]
+set bus(PB) [expr {$y + 2.0}]
+set bus(VDD) [expr {$y + 3.4}]
+set top [expr {$y + 4.4}]
+
+# buses and the supply ties along them
+foreach net {NB NC PC PB} {
+    hwire m3 0 $clamps $bus($net) 0.8
+}
+foreach net {LB ZB LA ZA VCM IN} {
+    hwire m3 0 $width $bus($net) 0.8
+}
+tap p 0 [expr {$bus(VSS) - 0.21}] $width [expr {$bus(VSS) + 0.21}]
+foreach layer {m1 m2 m3} {
+    hwire $layer 0 $width $bus(VSS) 1.0
+}
+tap n 0 [expr {$bus(VDD) - 0.21}] $width [expr {$bus(VDD) + 0.21}]
+hwire m1 0 $width $bus(VDD) 1.0
+rect nwell -0.4 [expr {[lindex $pband 0] - 0.4}] [expr {$width + 0.4}] $top
+
+# slots
+foreach name $order slot [lsearch -all $order *] {
+    set x [expr {$slot * $pitch}]
+    set xe [expr {$x + $edge}]
+    set dummy [expr {$name eq "D"}]
+
+    # supply strips, their contacts kept clear of the rows they join: vss from the bus
+    # to the nquad strip, vdd from the tails to the bus
+    via via1 [expr {$x + $pitch / 2.0}] $bus(VSS)
+    via via2 [expr {$x + $pitch / 2.0}] $bus(VSS)
+    set xs [expr {$x + $tail_strip}]
+    tap p $xs [expr {$bus(VSS) + 0.6}] [expr {$xs + 0.42}] [expr {$link - 0.3}]
+    tap p [expr {$x + min($tail_strip, $nquad_strip)}] $link [expr {$x + max($tail_strip, $nquad_strip) + 0.42}] [expr {$link + 0.42}]
+    tap p [expr {$x + $nquad_strip}] [expr {$link + 0.72}] [expr {$x + $nquad_strip + 0.42}] $nquad_top
+    tap n $xs [lindex $pband 0] [expr {$xs + 0.42}] [expr {$bus(VDD) - 0.6}]
+    vwire m1 [expr {$xs + 0.21}] $bus(VSS) [expr {$link + 0.21}] 0.34
+    vwire m1 [expr {$x + $nquad_strip + 0.21}] $link [expr {$link + 1}] 0.34
+    vwire m1 [expr {$xs + 0.21}] [expr {$bus(VDD) - 1}] $bus(VDD) 0.34
+
+    # tails: mirror and cascode in a row, one row for each unit pair
+    foreach side {n p} rows [list $ntail $ptail] {
+        foreach ym $rows {
+            place ${side}mirror [expr {$x + $mirror_x}] $ym
+            place ${side}cascode [expr {$x + $cascode_x}] $ym
+            lassign [pads ${side}mirror [expr {$x + $mirror_x}] $ym] - mw1 me0 - mg
+            lassign [pads ${side}cascode [expr {$x + $cascode_x}] $ym] - cw1 ce0 ce1 cg
+            hwire m1 [expr {$x + $tail_strip}] $mw1 $ym
+            hwire m1 $me0 $cw1 $ym
+            hwire m1 $ce0 [expr {$xe + 0.9}] $ym
+            if {$dummy} {
+                hwire m1 [expr {$x + $tail_strip}] $ce1 $ym
+                hwire m1 [expr {$x + $tail_strip}] [expr {$mw1 + 0.3}] $mg 0.23
+                hwire m1 [expr {$ce0 - 0.3}] [expr {$xe + 0.9}] $cg 0.23
+            } else {
+                via via1 [expr {$x + $mirror_x}] $mg
+                via via1 [expr {$x + $cascode_x}] $cg
+            }
+        }
+    }
+    if {!$dummy} {
+        foreach net {NB NC} tx [list $mirror_x $cascode_x] {
+            vwire m2 [expr {$x + $tx}] [expr {$bus($net) - 0.2}] [expr {[lindex $nband 1] - 0.15}]
+            via via2 [expr {$x + $tx}] $bus($net)
+        }
+        foreach net {PB PC} tx [list $mirror_x $cascode_x] {
+            vwire m2 [expr {$x + $tx}] [expr {[lindex $pband 0] + 0.15}] [expr {$bus($net) + 0.2}]
+            via via2 [expr {$x + $tx}] $bus($net)
+        }
+    }
+
+    # source strips: SN to the nmos cascodes, SP with the quad well's tie
+    vwire m1 [expr {$xe + 0.81}] [expr {[lindex $ntail 0] - 1}] [expr {[lindex $nquad end-1] + 0.16}] 0.34
+    tap n [expr {$xe + 0.6}] [lindex $pwell 0] [expr {$xe + 1.02}] [lindex $pwell 1]
+    tap n [expr {$x + $pquad_strip}] [lindex $pwell 0] [expr {$x + $pquad_strip + 0.42}] [lindex $pwell 1]
+    vwire m1 [expr {$xe + 0.81}] [lindex $pwell 0] [expr {[lindex [pads pcascode 0 [lindex $ptail end]] 4] + 0.2}] 0.34
+    rect nwell [expr {$x + $pquad_strip - 0.18}] [expr {[lindex $pwell 0] - 0.18}] \
+        [expr {$xe + 1.2}] [expr {[lindex $pwell 1] + 0.18}]
+
+    # source nodes keep the schematic's names, so that benches can probe them extracted
+    if {!$dummy} {
+        set seen($name) [expr {[info exists seen($name)] ? $seen($name) + 1 : 0}]
+        set slice x[string tolower [string index $name 0]]_x[string index $name 1][string index abc $seen($name)]
+        set sn [expr {([lindex $ntail 0] + [lindex $nquad end-1]) / 2.0}]
+        set sp [expr {([lindex $pwell 0] + [lindex $pwell 1]) / 2.0}]
+        foreach node {sn sp} {
+            box values [grid [expr {$xe + 0.81}]]um [grid [set $node]]um [grid [expr {$xe + 0.81}]]um [grid [set $node]]um
+            label ${slice}_$node c m1
+        }
+    }
+
+    # quads: a dummy at each end, followers among the outputs
+    foreach side {n p} rows [list $nquad $pquad] {
+        set xq [expr {$xe - [set ${side}quad_l] / 2.0}]
+        foreach ym $rows row [lsearch -all $rows *] {
+            place ${side}quad $xq $ym
+            lassign [pads ${side}quad $xq $ym] w0 w1 e0 e1 yg
+            set unit [expr {$row - 1}]
+            if {$dummy || $unit < 0 || $unit >= $positions} {
+                if {$side eq "p"} {
+                    hwire m1 [expr {$x + $pquad_strip + 0.2}] [expr {$xe + 0.9}] $ym
+                    hwire m1 [expr {$xe - 0.3}] [expr {$xe + 0.9}] $yg 0.23
+                } else {
+                    hwire m1 [expr {$x + $nquad_strip + 0.2}] $e1 $ym
+                    hwire m1 [expr {$x + $nquad_strip + 0.2}] [expr {$w1 + 0.3}] $yg 0.23
+                }
+                continue
+            }
+            set follower [expr {$unit in $followers}]
+            set drain [expr {$x + [lindex $tracks $follower]}]
+            hwire m1 $w0 $drain $ym
+            via via1 $drain $ym
+            via via1 [expr {$x + [lindex $tracks [expr {3 - $follower}]]}] $yg
+            hwire m1 $e0 [expr {$xe + 0.9}] $ym
+        }
+    }
+
+    # slot tracks OUT OUTB A B to the channel buses
+    if {!$dummy} {
+        lassign $ports($name) a b out outb
+        foreach track $tracks net [list $out $outb $a $b] {
+            vwire m2 [expr {$x + $track}] [expr {[lindex $nquad 1] - 1}] [expr {[lindex $pquad end-1] + 1}]
+            via via2 [expr {$x + $track}] $bus($net)
+        }
+    }
+}
+
+# drawn n-well of one pmos quad, the figure for fcs(well_um2)
+puts "pmos quad well [format %.0f [expr {($edge + 1.38 - $pquad_strip) * ([lindex $pwell 1] - [lindex $pwell 0] + 0.36)}]] um2"
+
+# clamps: X tracks to the west, VCM to the east, gates between, a substrate tie for the last nquads
+tap p [expr {$clamps + 0.2}] [expr {$bus(VSS) + 0.6}] [expr {$clamps + 0.62}] $nquad_top
+vwire m1 [expr {$clamps + 0.41}] $bus(VSS) [expr {$bus(VSS) + 1}] 0.34
+tap n [expr {$clamps + 0.2}] [lindex $pband 0] [expr {$clamps + 0.62}] [expr {$bus(VDD) - 0.6}]
+vwire m1 [expr {$clamps + 0.41}] [expr {$bus(VDD) - 1}] $bus(VDD) 0.34
+set clamp_x [expr {$clamps + 5.5}]
+set y [lindex $nband 0]
+set nclamp [stack nclamp 4]
+set y [lindex $pband 0]
+set pclamp [stack pclamp 4]
+foreach net {ZA LA ZB LB VCM} tx {1.0 2.0 3.0 4.0 7.0} {
+    vwire m2 [expr {$clamps + $tx}] [expr {[lindex $nclamp 0] - 1}] [expr {[lindex $pclamp end] + 1}]
+    via via2 [expr {$clamps + $tx}] $bus($net)
+}
+foreach side {n p} rows [list $nclamp $pclamp] {
+    foreach ym $rows net {ZA LA ZB LB} {
+        place ${side}clamp $clamp_x $ym
+        lassign [pads ${side}clamp $clamp_x $ym] w0 w1 e0 e1 yg
+        set tx [expr {$clamps + 1.0 + [lsearch {ZA LA ZB LB} $net]}]
+        hwire m1 $tx $w1 $ym
+        via via1 $tx $ym
+        hwire m1 $e0 [expr {$clamps + 7.0}] $ym
+        via via1 [expr {$clamps + 7.0}] $ym
+        via via1 $clamp_x $yg
+    }
+    vwire m2 $clamp_x [expr {[lindex $rows 0] - 1}] [expr {[lindex $rows end] + 1}]
+}
+
+# capacitor arrays: sections A and B side by side, C1 beside C2, in a ring of dummies
+set cap_w 0
+set cap_l 0
+set total 0
+foreach name $core_caps(names) {
+    dict with core_caps($name) {
+        device $name cap_mim_m3_1 $w $l
+        set cap_w [expr {max($cap_w, $w)}]
+        set cap_l [expr {max($cap_l, $l)}]
+        set lane($name) [expr {4.0 * ([lsearch $core_caps(names) $name] - ([llength $core_caps(names)] - 1) / 2.0)}]
+        incr total $units
+    }
+}
+device dummy cap_mim_m3_1 $cap_w $cap_l
+set px [expr {$cap_w + 3.0}]
+set py [expr {$cap_l + 3.0}]
+set columns [expr {int($width / $px)}]
+set rows [expr {int(ceil(double($total) / ($columns - 2))) + 2}]
+
+# column by column: C1 of a section between the halves of its C2, spare units at both ends
+set spare [expr {($columns - 2) * ($rows - 2) - $total}]
+set fill [lrepeat [expr {$spare / 2}] dummy]
+foreach {c1 c2} $core_caps(names) {
+    set n1 [dict get $core_caps($c1) units]
+    set n2 [dict get $core_caps($c2) units]
+    lappend fill {*}[lrepeat [expr {$n2 / 2}] $c2] {*}[lrepeat $n1 $c1] {*}[lrepeat [expr {$n2 - $n2 / 2}] $c2]
+}
+set cap_top -1.2
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set name dummy
+        if {$column > 0 && $column < $columns - 1 && $row > 0 && $row < $rows - 1} {
+            set index [expr {($column - 1) * ($rows - 2) + $row - 1}]
+            if {$index < [llength $fill]} {
+                set name [lindex $fill $index]
+            }
+        }
+        dict with dev($name) {
+            set ux [expr {($column + 0.5) * $px - ($x0 + $x1) / 2.0}]
+            set uy [expr {$cap_top - ($row + 0.5) * $py}]
+            place $name $ux $uy
+            if {$name eq "dummy"} {
+                rect m4 [expr {$ux + $x1 - 0.195}] [expr {$uy - 2}] [expr {$ux + $x1 + 1.3}] [expr {$uy + 2}]
+                continue
+            }
+            set tx [expr {($column + 0.5) * $px + $lane($name)}]
+            vwire m4 $tx [expr {$uy + $y1 - 0.195}] [expr {$uy + $y1 + 2.1}] 1.6
+            via via4 $tx [expr {$uy + $y1 + 1.3}]
+            set low($column,$name) [expr {$uy + $y1 + 1.3}]
+        }
+    }
+}
+
+# top plates on metal5, one track a node in each column, up to just below the node's bus
+foreach key [array names low] {
+    lassign [split $key ,] column name
+    set tx [expr {($column + 0.5) * $px + $lane($name)}]
+    set net [dict get $core_caps($name) node]
+    vwire m5 $tx $low($key) [expr {$bus($net) - 1.5}] 1.6
+    via via4 $tx [expr {$bus($net) - 1.5}]
+    vwire m4 $tx [expr {$bus($net) - 1.5}] $bus($net) 0.8
+    via via3 $tx $bus($net)
+}
+set cap_bottom [expr {$cap_top - $rows * $py}]
+rect m3 [expr {$px / 2.0 - $cap_w / 2.0 - 0.3}] [expr {$cap_bottom + ($py - $cap_l) / 2.0 - 0.3}] \
+    [expr {($columns - 0.5) * $px + $cap_w / 2.0 + 1.8}] $bus(VSS)
+
+# ports, in the order of the schematic
+set bus(CLAMP) [expr {[lindex $nclamp 0] - 0.8}]
+set bus(CLAMPB) [expr {[lindex $pclamp end] + 0.8}]
+foreach {net layer} {IN m3 ZB m3 VCM m3 NB m3 NC m3 PB m3 PC m3 CLAMP m2 CLAMPB m2 VDD m1 VSS m1} {
+    set x [expr {$layer eq "m2" ? $clamp_x : 0.4}]
+    box values [grid $x]um [grid $bus($net)]um [grid $x]um [grid $bus($net)]um
+    label $net c $layer
+}
+
+file mkdir [file join $root build layout]
+select top cell
+gds write [file join $root build layout okestag_core.gds]
+quit -noprompt
