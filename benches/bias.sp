@@ -7,11 +7,8 @@ vsup vsup 0 {vdd}
 vmvdd vsup vddpin 0
 vbench vbench 0 {vdd}
 
-* ptat reference through a bench pmos mirror
-* 4/20 devices, because wider ones gave up to 1.7 % output error from the 0.2 V VDS difference
-bptat pdiode 0 I={10n*(temper+273.15)/300.15}
-xbd pdiode pdiode vbench vbench sky130_fd_pr__pfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbm ibout pdiode vbench vbench sky130_fd_pr__pfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ptat reference of the chip, as in the macro benches
+bptat vbench ibout i=10n*(temper+273.15)/300.15*(1-exp(-max(v(vbench,ibout),0)/0.0258))*(1+(v(vbench,ibout)-1.3)/20)
 vmib ibout ibias 0
 
 * control pins
@@ -28,91 +25,160 @@ rtrim0 trim0src trim0 10k
 
 xbias vddpin 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
 
-* filter core unit sinks
+* filter core unit sinks, two a slice
 vsink nout 0 0.45
-xnm1 ns1 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc1 nd1 nc ns1 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm1 ns1 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc1 nd1 nc ns1 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn1 nout nd1 0
-xnm2 ns2 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2 nd2 nc ns2 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm2 ns2 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc2 nd2 nc ns2 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn2 nout nd2 0
-xnm3 ns3 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc3 nd3 nc ns3 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm3 ns3 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc3 nd3 nc ns3 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn3 nout nd3 0
-xnm4 ns4 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4 nd4 nc ns4 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm4 ns4 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc4 nd4 nc ns4 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn4 nout nd4 0
-xnm5 ns5 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc5 nd5 nc ns5 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm5 ns5 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc5 nd5 nc ns5 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn5 nout nd5 0
-xnm6 ns6 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc6 nd6 nc ns6 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm6 ns6 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc6 nd6 nc ns6 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn6 nout nd6 0
-xnm7 ns7 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc7 nd7 nc ns7 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm7 ns7 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc7 nd7 nc ns7 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn7 nout nd7 0
-xnm8 ns8 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc8 nd8 nc ns8 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm8 ns8 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc8 nd8 nc ns8 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn8 nout nd8 0
-xnm9 ns9 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc9 nd9 nc ns9 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm9 ns9 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc9 nd9 nc ns9 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn9 nout nd9 0
-xnm10 ns10 nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc10 nd10 nc ns10 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm10 ns10 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc10 nd10 nc ns10 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vn10 nout nd10 0
+xnm11 ns11 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc11 nd11 nc ns11 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn11 nout nd11 0
+xnm12 ns12 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc12 nd12 nc ns12 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn12 nout nd12 0
+xnm13 ns13 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc13 nd13 nc ns13 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn13 nout nd13 0
+xnm14 ns14 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc14 nd14 nc ns14 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn14 nout nd14 0
+xnm15 ns15 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc15 nd15 nc ns15 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn15 nout nd15 0
+xnm16 ns16 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc16 nd16 nc ns16 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn16 nout nd16 0
+xnm17 ns17 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc17 nd17 nc ns17 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn17 nout nd17 0
+xnm18 ns18 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc18 nd18 nc ns18 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn18 nout nd18 0
+xnm19 ns19 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc19 nd19 nc ns19 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn19 nout nd19 0
+xnm20 ns20 nb 0 0 sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc20 nd20 nc ns20 0 sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vn20 nout nd20 0
 
-* filter core unit sources
+* filter core unit sources, two a slice
 vsource pout 0 {vdd-0.45}
-xpm1 ps1 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1 pd1 pc ps1 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm1 ps1 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc1 pd1 pc ps1 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp1 pd1 pout 0
-xpm2 ps2 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2 pd2 pc ps2 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm2 ps2 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc2 pd2 pc ps2 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp2 pd2 pout 0
-xpm3 ps3 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc3 pd3 pc ps3 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm3 ps3 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc3 pd3 pc ps3 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp3 pd3 pout 0
-xpm4 ps4 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc4 pd4 pc ps4 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm4 ps4 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc4 pd4 pc ps4 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp4 pd4 pout 0
-xpm5 ps5 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc5 pd5 pc ps5 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm5 ps5 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc5 pd5 pc ps5 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp5 pd5 pout 0
-xpm6 ps6 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc6 pd6 pc ps6 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm6 ps6 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc6 pd6 pc ps6 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp6 pd6 pout 0
-xpm7 ps7 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc7 pd7 pc ps7 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm7 ps7 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc7 pd7 pc ps7 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp7 pd7 pout 0
-xpm8 ps8 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc8 pd8 pc ps8 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm8 ps8 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc8 pd8 pc ps8 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp8 pd8 pout 0
-xpm9 ps9 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc9 pd9 pc ps9 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm9 ps9 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc9 pd9 pc ps9 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp9 pd9 pout 0
-xpm10 ps10 pb vsup vsup sky130_fd_pr__pfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc10 pd10 pc ps10 vsup sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm10 ps10 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc10 pd10 pc ps10 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vp10 pd10 pout 0
+xpm11 ps11 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc11 pd11 pc ps11 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp11 pd11 pout 0
+xpm12 ps12 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc12 pd12 pc ps12 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp12 pd12 pout 0
+xpm13 ps13 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc13 pd13 pc ps13 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp13 pd13 pout 0
+xpm14 ps14 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc14 pd14 pc ps14 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp14 pd14 pout 0
+xpm15 ps15 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc15 pd15 pc ps15 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp15 pd15 pout 0
+xpm16 ps16 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc16 pd16 pc ps16 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp16 pd16 pout 0
+xpm17 ps17 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc17 pd17 pc ps17 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp17 pd17 pout 0
+xpm18 ps18 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc18 pd18 pc ps18 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp18 pd18 pout 0
+xpm19 ps19 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc19 pd19 pc ps19 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp19 pd19 pout 0
+xpm20 ps20 pb vsup vsup sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc20 pd20 pc ps20 vsup sky130_fd_pr__pfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vp20 pd20 pout 0
 
 * output buffer tail
-xtail tail nb 0 0 sky130_fd_pr__nfet_01v8 L=10 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail tail nb 0 0 sky130_fd_pr__nfet_01v8 L=3 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vtail tail 0 {vcm}
 
 .control
 set num_threads=1
 * Trapezoidal integration leaves a 1 % offset in the nA unit currents once the step grows.
 option method=gear
-save pd pdb clamp clampb nb nc pb pc ns1 ns2 ns3 ns4 ns5 ns6 ns7 ns8 ns9 ns10 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10
-save vsup vmvdd#branch vmib#branch vn1#branch vn2#branch vn3#branch vn4#branch vn5#branch
-save vn6#branch vn7#branch vn8#branch vn9#branch vn10#branch vp1#branch vp2#branch vp3#branch
-save vp4#branch vp5#branch vp6#branch vp7#branch vp8#branch vp9#branch vp10#branch
+save pd pdb clamp clampb nb nc pb pc vsup vmvdd#branch vmib#branch
+save ns1 ns2 ns3 ns4 ns5 ns6 ns7 ns8 ns9 ns10
+save ns11 ns12 ns13 ns14 ns15 ns16 ns17 ns18 ns19 ns20
+save ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10
+save ps11 ps12 ps13 ps14 ps15 ps16 ps17 ps18 ps19 ps20
+save vn1#branch vn2#branch vn3#branch vn4#branch vn5#branch vn6#branch vn7#branch vn8#branch vn9#branch vn10#branch
+save vn11#branch vn12#branch vn13#branch vn14#branch vn15#branch vn16#branch vn17#branch vn18#branch vn19#branch vn20#branch
+save vp1#branch vp2#branch vp3#branch vp4#branch vp5#branch vp6#branch vp7#branch vp8#branch vp9#branch vp10#branch
+save vp11#branch vp12#branch vp13#branch vp14#branch vp15#branch vp16#branch vp17#branch vp18#branch vp19#branch vp20#branch
 
 * wake, active and power-down from one transient
 tran 2u 5m 0 5u
 let vdd = v(vsup)[0]
 let half = vdd / 2
-let sink = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
-let source = (i(vp1) + i(vp2) + i(vp3) + i(vp4) + i(vp5) + i(vp6) + i(vp7) + i(vp8) + i(vp9) + i(vp10)) / 10
+let sink = 0 * i(vn1)
+let source = 0 * i(vp1)
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let sink = sink + i(vn$n) / 20
+  let source = source + i(vp$n) / 20
+end
 let pins = i(vmvdd) + i(vmib)
 meas tran isink find sink at=3.1m
 meas tran isource find source at=3.1m
@@ -146,19 +212,29 @@ end
 
 * unit spread and mirror headroom
 let worst = 0
+let squares_n = 0
+let squares_p = 0
 let vminn = vdd
 let vminp = vdd
-foreach n 1 2 3 4 5 6 7 8 9 10
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran unit find i(vn$n) at=3.1m
+  meas tran unitp find i(vp$n) at=3.1m
   meas tran vsink find v(ns$n) at=3.1m
   meas tran vsource find v(ps$n) at=3.1m
   let worst = max(worst, abs(unit / isink - 1))
+  let squares_n = squares_n + (unit / isink - 1)^2
+  let squares_p = squares_p + (unitp / isource - 1)^2
   let vminn = min(vminn, vsink)
   let vminp = min(vminp, vdd - vsource)
 end
 
+* The mean of the bench units still carries their own spread divided by sqrt(20).
+* Subtract spread_n_pct^2 / 20 from the variance of iu_na to leave the shared lines' part.
 let iu_na = isink * 1e9
+let is_na = isource * 1e9
 let iu_mismatch_pct = worst * 100
+let spread_n_pct = sqrt(squares_n / 19) * 100
+let spread_p_pct = sqrt(squares_p / 19) * 100
 let ip_ratio = isource / isink
 let ibias_active_na = iactive * 1e9
 let ipd_na = ioff * 1e9
@@ -169,25 +245,34 @@ let vds_min = min(vminn, vminp)
 let vds_n = vminn
 let vds_p = vminp
 let pd_levels_ok = levels
-set figures = ( "$&iu_na" "$&iu_mismatch_pct" "$&ip_ratio" "$&ibias_active_na" "$&ipd_na" "$&ready_ms" "$&lag_ms" "$&ready_fraction" "$&vds_min" "$&vds_n" "$&vds_p" "$&pd_levels_ok" )
+set figures = ( "$&iu_na" "$&iu_mismatch_pct" "$&ip_ratio" "$&ibias_active_na" "$&ipd_na" "$&ready_ms" "$&lag_ms" "$&ready_fraction" "$&vds_min" "$&vds_n" "$&vds_p" "$&pd_levels_ok" "$&is_na" "$&spread_n_pct" "$&spread_p_pct" )
 
 * trim codes from operating points
 alterparam pdstart=0
 reset
 op
-let mid = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+let mid = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let mid = mid + i(vn$n) / 20
+end
 set mid = "$&mid"
 alterparam code2=0
 reset
 op
-let low = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+let low = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let low = low + i(vn$n) / 20
+end
 set low = "$&low"
 alterparam code2=1
 alterparam code1=1
 alterparam code0=1
 reset
 op
-let high = (i(vn1) + i(vn2) + i(vn3) + i(vn4) + i(vn5) + i(vn6) + i(vn7) + i(vn8) + i(vn9) + i(vn10)) / 10
+let high = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let high = high + i(vn$n) / 20
+end
 set high = "$&high"
 
 * unit outputs at 0.30 V from either rail
@@ -215,6 +300,9 @@ echo vds_min = $figures[9]
 echo vds_n = $figures[10]
 echo vds_p = $figures[11]
 echo pd_levels_ok = $figures[12]
+echo is_na = $figures[13]
+echo spread_n_pct = $figures[14]
+echo spread_p_pct = $figures[15]
 let trim_lo = $low / $mid
 let trim_hi = $high / $mid
 let headroom_n_pct = $sinklow
