@@ -1,4 +1,4 @@
-okestag floating current source slice, dc transfer
+okestag floating current source slice, operating point, floating capacitance and dc transfer
 .include ../build/xschem/okestag_fcs.spice
 .include harness.spice
 
@@ -6,15 +6,28 @@ xbias vdd 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
 
 * one slice, output and follower drains held at VCM
 xslice a b out outb nb nc pb pc vdd 0 okestag_fcs
-va a vcm_src dc 0
+va a vcm_src dc 0 ac 1
 vb b vcm_src dc 0
 vout out vcm_src dc 0
 voutb outb vcm_src dc 0
 
 vpd pd_src 0 0
 
+* quad unit drain currents for the follower to output ratio
+.option savecurrents
+
 .control
 set num_threads=1
+* the three plots go into one raw file, which must start empty
+shell rm -f fcs.raw
+set appendwrite
+op
+write fcs.raw
+
+* current into B with A driven reads the floating capacitance between them
+ac lin 1 1k 1k
+write fcs.raw i(vb) v(a)
+
 dc va -0.3 0.3 5m
 let iout = vout#branch
 let ioutb = voutb#branch

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from .fcs import DRAWN_RATIO, fcs_fit
-from .figures import MeasureError, bandpass_figures, gain_at_db, integrate_noise, peak_gain
+from .fcs import QUAD_UNIT, fcs_fit, floating_capacitance, quad_currents, ratio_errors
+from .figures import MeasureError, bandpass_figures, gain_at_db, integrate_noise, peak_gain, worst
 from .noise import ADJOINT_LIMIT, adjoint_error
 from .raw import RawFileError, find_plot, read_raw
 from .tone import gain_db, tone_figures, wake_time
@@ -131,10 +131,21 @@ def _tone(args):
     ]
 
 
+def _quad_plot(path):
+    found = [plot for plot in read_raw(path) if any(QUAD_UNIT.search(name) for name in plot.vectors)]
+    if not found:
+        raise RawFileError(f"{path}: no plot holds quad unit drain currents")
+    if len(found) > 1:
+        raise RawFileError(f"{path}: several plots hold quad unit drain currents")
+    return found[0].vectors
+
+
 def _fcs(args):
     x, iout = _dc_vectors(args.file, args.x, args.iout)
     fit = fcs_fit(x, iout, _temperature(args))
-    ratio_error = max(abs(fit["kn"] / DRAWN_RATIO - 1), abs(fit["kp"] / DRAWN_RATIO - 1))
+    freq, probe, drive = _vectors(args.file, "frequency", args.probe, args.drive)
+    errors = ratio_errors(quad_currents(_quad_plot(args.file)))
+    ratio_error, _ = worst({side: abs(error) for side, error in errors.items()}, "max")
     return [
         ("kn", fit["kn"]),
         ("kp", fit["kp"]),
@@ -145,6 +156,7 @@ def _fcs(args):
         ("gm_ns", fit["gm"] * 1e9),
         ("gm_fit_ns", fit["gm_fit"] * 1e9),
         ("fit_rms_pct", fit["rms"] * 100),
+        ("cf_pf", floating_capacitance(freq, probe, drive) * 1e12),
         ("ratio_error_pct", ratio_error * 100),
     ]
 
@@ -191,10 +203,16 @@ def _parser():
     tone.add_argument("--out", default="v(out)")
     tone.set_defaults(run=_tone)
 
-    fcs = commands.add_parser("fcs", help="weak-inversion fit of an FCS slice's DC transfer")
-    fcs.add_argument("file", metavar="FILE", help="DC raw file")
+    fcs = commands.add_parser("fcs", help="one FCS slice: fit of its DC transfer, floating capacitance, "
+                                          "follower to output current ratio")
+    fcs.add_argument("file", metavar="FILE",
+                     help="raw file with the slice's DC sweep, an AC point and an operating point with "
+                          "its quad unit drain currents")
     fcs.add_argument("--x", default="v-sweep", metavar="VECTOR", help="swept VA - VB in V, default v-sweep")
     fcs.add_argument("--iout", default="iout", metavar="VECTOR", help="current sourced into OUT in A, default iout")
+    fcs.add_argument("--drive", default="v(a)", metavar="VECTOR", help="AC drive on A, default v(a)")
+    fcs.add_argument("--probe", default="i(vb)", metavar="VECTOR",
+                     help="AC current into the source that holds B, default i(vb)")
     fcs.add_argument("--temp", type=float, metavar="C", help="temperature in C, default $SIGNOFF_TEMP if set, else 27")
     fcs.set_defaults(run=_fcs)
     return parser

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -9,6 +10,10 @@ CHARGE = 1.602176634e-19
 
 # follower against output device, 4 units against 15
 DRAWN_RATIO = 4 / 15
+
+# drain current of a quad unit of the generated slice: xmpf0 is the first pmos
+# follower, xmno0 the first nmos output device
+QUAD_UNIT = re.compile(r"\.xm([pn])([fo])\d+\.[^.]*\[id\]", re.IGNORECASE)
 
 START_K = 0.27
 START_N_N = 1.3
@@ -190,3 +195,57 @@ def fcs_fit(x, iout, temp_c):
         "gm": float(gm),
         "rms": rms,
     }
+
+
+def quad_currents(vectors):
+    """Follower and output drain currents of each side, each summed over its units.
+
+    vectors maps saved vector names to arrays of one operating point; names
+    that are not quad unit drain currents are ignored. Returns
+    {"p": (followers, outputs), "n": (followers, outputs)} in A.
+    """
+    sums = {}
+    for name, values in vectors.items():
+        match = QUAD_UNIT.search(name)
+        if match is None:
+            continue
+        if len(values) != 1:
+            raise MeasureError(f"{name} holds {len(values)} points, an operating point holds one")
+        side, role = (group.lower() for group in match.groups())
+        sums.setdefault((side, role), []).append(float(np.real(values[0])))
+
+    currents = {}
+    for side in ("p", "n"):
+        pair = []
+        for role, word in (("f", "follower"), ("o", "output")):
+            if (side, role) not in sums:
+                raise MeasureError(f"no {side}mos {word} unit currents among the saved vectors")
+            total = abs(math.fsum(sums[side, role]))
+            if not total > 0:
+                raise MeasureError(f"{side}mos {word} units carry no current")
+            pair.append(total)
+        currents[side] = tuple(pair)
+    return currents
+
+
+def ratio_errors(currents, drawn=DRAWN_RATIO):
+    """Relative error of each side's follower to output current ratio against the drawn ratio."""
+    return {side: followers / outputs / drawn - 1 for side, (followers, outputs) in currents.items()}
+
+
+def floating_capacitance(freq, current, drive):
+    """Capacitance in F from the current into an AC-grounded node driven through it.
+
+    One frequency point: the imaginary part of current over drive, over omega.
+    """
+    freq, current, drive = (np.atleast_1d(np.asarray(vector)) for vector in (freq, current, drive))
+    if not freq.size == current.size == drive.size == 1:
+        raise MeasureError(f"floating capacitance needs one AC point, got {freq.size}")
+    if not np.iscomplexobj(current):
+        raise MeasureError("current of the AC point is not complex")
+    frequency = float(np.real(freq[0]))
+    if not frequency > 0:
+        raise MeasureError(f"AC point at {frequency:g} Hz")
+    if drive[0] == 0:
+        raise MeasureError("drive of the AC point is zero")
+    return float(np.imag(current[0] / drive[0]) / (2 * math.pi * frequency))

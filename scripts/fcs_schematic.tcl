@@ -65,8 +65,8 @@ for {set i 0} {$i < $fcs(outputs)} {incr i} {
 
 # nmos quad on the substrate
 lassign $fcs(nquad) model w l
-note $out 0 60 "$model $w/$l units: [expr {$w * $l}] um2 a unit, since the nmos quads set most of the spread of k.
-Long for output resistance at Z. VGS stays 0.3 V above VSS at every corner, so the sink keeps its headroom."
+note $out 0 60 "$model $w/$l units, long for output resistance at Z. Their gate-source capacitance floats between A and B through SN,
+so the unit is kept small. SN stays more than 0.3 V above VSS at every corner, so the sink keeps its headroom."
 for {set i 0} {$i < $fcs(followers)} {incr i} {
     mos $out $model mnf$i [expr {100 * $i}] 200 $w $l OUTB A SN VSS
 }

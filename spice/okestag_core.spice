@@ -8,94 +8,94 @@ xb ZA LB ZB LB ZB VCM NB NC PB PC VDD VSS okestag_vdta
 
 * capacitor arrays typed out by scripts/core_caps.tcl
 
-* c1a, 15 units of 20 x 18.18 um
-xc1a1 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a2 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a3 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a4 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a5 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a6 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a7 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a8 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a9 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a10 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a11 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a12 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a13 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a14 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
-xc1a15 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.18
+* c1a, 19 units of 20 x 18.69 um
+xc1a1 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a2 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a3 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a4 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a5 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a6 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a7 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a8 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a9 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a10 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a11 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a12 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a13 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a14 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a15 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a16 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a17 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a18 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
+xc1a19 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 
-* c2a, 38 units of 20 x 17.65 um
-xc2a1 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a2 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a3 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a4 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a5 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a6 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a7 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a8 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a9 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a10 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a11 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a12 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a13 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a14 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a15 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a16 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a17 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a18 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a19 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a20 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a21 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a22 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a23 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a24 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a25 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a26 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a27 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a28 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a29 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a30 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a31 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a32 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a33 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a34 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a35 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a36 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a37 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
-xc2a38 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.65
+* c2a, 34 units of 20 x 17.59 um
+xc2a1 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a2 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a3 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a4 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a5 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a6 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a7 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a8 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a9 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a10 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a11 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a12 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a13 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a14 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a15 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a16 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a17 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a18 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a19 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a20 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a21 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a22 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a23 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a24 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a25 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a26 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a27 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a28 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a29 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a30 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a31 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a32 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a33 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a34 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 
-* c1b, 8 units of 20 x 16.87 um
-xc1b1 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b2 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b3 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b4 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b5 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b6 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b7 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
-xc1b8 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=16.87
+* c1b, 10 units of 20 x 18.13 um
+xc1b1 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b2 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b3 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b4 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b5 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b6 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b7 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b8 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b9 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b10 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 
-* c2b, 20 units of 20 x 18.05 um
-xc2b1 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b2 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b3 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b4 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b5 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b6 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b7 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b8 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b9 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b10 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b11 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b12 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b13 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b14 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b15 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b16 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b17 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b18 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b19 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
-xc2b20 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.05
+* c2b, 18 units of 20 x 17.86 um
+xc2b1 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b2 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b3 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b4 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b5 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b6 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b7 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b8 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b9 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b10 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b11 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b12 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b13 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b14 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b15 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b16 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b17 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b18 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 
 * clamps to VCM while CLAMP is high
 xka ZA VCM CLAMP CLAMPB VDD VSS okestag_clamp

@@ -5,7 +5,7 @@ import pytest
 
 import measure.fcs
 from make_cases import fcs_transfer, write_raw
-from measure import DRAWN_RATIO, MeasureError, fcs_fit, read_raw
+from measure import DRAWN_RATIO, MeasureError, fcs_fit, floating_capacitance, quad_currents, ratio_errors, read_raw
 from conftest import run_cli as run
 
 SWEEP = np.linspace(-0.3, 0.3, 301)
@@ -101,11 +101,36 @@ def test_sweep_not_crossing_zero_raises():
         fcs_fit(x, curve(x, SLICE), 27.0)
 
 
-def dc_raw(path, parameters, temp_c=27.0, sweep="v(v-sweep)", iout="i(iout)"):
+# quad units as ngspice saves them, 4 followers and 15 output devices a side
+def unit_currents(followers_p=1.0e-9, outputs_p=3.75e-9, followers_n=1.0e-9, outputs_n=3.75e-9):
+    vectors = {"v(a)": np.array([0.9]), "i(@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])": np.array([1e-8])}
+    for side, model, followers, outputs, sign in (("p", "pfet_01v8_lvt", followers_p, outputs_p, -1),
+                                                   ("n", "nfet_01v8_lvt", followers_n, outputs_n, 1)):
+        for role, count, total in (("f", 4, followers), ("o", 15, outputs)):
+            for index in range(count):
+                name = f"i(@m.xslice.xm{side}{role}{index}.msky130_fd_pr__{model}[id])"
+                vectors[name] = np.array([sign * total / count])
+    return vectors
+
+
+SLICE_CF = 0.2e-12
+
+
+def slice_raw(path, parameters, temp_c=27.0, sweep="v(v-sweep)", iout="i(iout)", currents=None):
     current = curve(SWEEP, parameters, temp_c)
     other = parameters["ibp"] - parameters["ibn"] - current
-    write_raw(path, [("DC transfer characteristic", {sweep: SWEEP, iout: current, "i(ioutb)": other})])
+    drive = np.array([1.0 + 0j])
+    probe = 2j * np.pi * 1e3 * SLICE_CF * drive + 1e-12
+    write_raw(path, [
+        ("Operating Point", unit_currents() if currents is None else currents),
+        ("AC Analysis", {"frequency": np.array([1e3 + 0j]), "i(vb)": probe, "v(a)": drive}),
+        ("DC transfer characteristic", {sweep: SWEEP, iout: current, "i(ioutb)": other}),
+    ])
     return path
+
+
+def dc_raw(path, parameters, temp_c=27.0, sweep="v(v-sweep)", iout="i(iout)"):
+    return slice_raw(path, parameters, temp_c, sweep, iout)
 
 
 def test_command(tmp_path, capsys, monkeypatch):
@@ -113,7 +138,7 @@ def test_command(tmp_path, capsys, monkeypatch):
     code, figures, err = run(["fcs", dc_raw(tmp_path / "fcs.raw", SLICE)], capsys)
     assert code == 0 and err == ""
     assert list(figures) == ["kn", "kp", "nn", "np", "ibn_na", "ibp_na", "gm_ns", "gm_fit_ns",
-                             "fit_rms_pct", "ratio_error_pct"]
+                             "fit_rms_pct", "cf_pf", "ratio_error_pct"]
     for name in ("kn", "kp", "nn", "np"):
         assert figures[name] == pytest.approx(SLICE[name], rel=0.01)
     assert figures["ibn_na"] == pytest.approx(2.47, rel=0.01)
@@ -121,7 +146,53 @@ def test_command(tmp_path, capsys, monkeypatch):
     assert figures["gm_ns"] == pytest.approx(expected_gm(SLICE) * 1e9, rel=0.01)
     assert figures["gm_fit_ns"] == pytest.approx(expected_gm(SLICE) * 1e9, rel=0.01)
     assert figures["fit_rms_pct"] < 1e-4
-    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 - 0.26 / DRAWN_RATIO), rel=0.01)
+    assert figures["cf_pf"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_command_ratio_reads_the_worse_side(tmp_path, capsys, side):
+    # 3 % high on one side, 1 % low on the other, in both orders
+    high = {f"followers_{side}": 1.03e-9}
+    low = {f"followers_{'n' if side == 'p' else 'p'}": 0.99e-9}
+    path = slice_raw(tmp_path / "fcs.raw", SLICE, currents=unit_currents(**high, **low))
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 0 and figures["ratio_error_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_command_without_unit_currents_fails(tmp_path, capsys):
+    currents = {name: value for name, value in unit_currents().items() if "xmno" not in name}
+    path = slice_raw(tmp_path / "fcs.raw", SLICE, currents=currents)
+    code, figures, err = run(["fcs", path], capsys)
+    assert code == 1 and figures == {} and "nmos output" in err
+
+
+def test_quad_currents_sum_each_group():
+    currents = quad_currents(unit_currents(1.0e-9, 4.0e-9, 2.0e-9, 7.5e-9))
+    assert currents["p"] == pytest.approx((1.0e-9, 4.0e-9))
+    assert currents["n"] == pytest.approx((2.0e-9, 7.5e-9))
+    errors = ratio_errors(currents)
+    assert errors["p"] == pytest.approx(0.25 / DRAWN_RATIO - 1)
+    assert errors["n"] == pytest.approx(2.0 / 7.5 / DRAWN_RATIO - 1)
+
+
+def test_quad_currents_of_a_sweep_raise():
+    vectors = unit_currents()
+    vectors["i(@m.xslice.xmpf0.msky130_fd_pr__pfet_01v8_lvt[id])"] = np.array([1e-9, 2e-9])
+    with pytest.raises(MeasureError, match="one"):
+        quad_currents(vectors)
+
+
+def test_floating_capacitance():
+    freq = np.array([250.0 + 0j])
+    drive = np.array([0.5 + 0.5j])
+    current = 2j * np.pi * 250.0 * 3e-13 * drive + 1e-11 * drive
+    assert floating_capacitance(freq, current, drive) == pytest.approx(3e-13, rel=1e-9)
+    assert floating_capacitance(freq, -current, drive) == pytest.approx(-3e-13, rel=1e-9)
+    with pytest.raises(MeasureError, match="one AC point"):
+        floating_capacitance(np.array([1e3, 2e3]), np.array([1j, 2j]), np.array([1, 1]))
+    with pytest.raises(MeasureError, match="zero"):
+        floating_capacitance(freq, current, np.array([0j]))
 
 
 def test_command_other_vectors(tmp_path, capsys):
