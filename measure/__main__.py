@@ -64,6 +64,12 @@ def _ac(args):
     figures = bandpass_figures(freq, response)
     names = ("f0_hz", "bw_hz", "q", "f_lower_hz", "f_upper_hz", "peak_db", "peak_hz")
     printed = [(name, figures[name]) for name in names]
+
+    # skirts an octave either side of f0, against the gain at f0
+    at_f0 = gain_at_db(freq, response, figures["f0_hz"])
+    printed.append(("atten_low_db", at_f0 - gain_at_db(freq, response, figures["f0_hz"] / 2)))
+    printed.append(("atten_high_db", at_f0 - gain_at_db(freq, response, figures["f0_hz"] * 2)))
+
     if args.input is not None:
         if np.any(drive == 0):
             raise MeasureError(f"{args.input} is zero at some frequency")

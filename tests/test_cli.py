@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import make_cases
 from make_cases import NOISE_DENSITY, NOISE_PEAK_GAIN, ac_plots, noise_plots, probe_plots, write_raw
 from conftest import run_cli as run
 
@@ -19,6 +20,40 @@ def test_ac(case_dir, capsys):
     assert figures["f0_hz"] == pytest.approx(1000.0, rel=0.005)
     assert figures["bw_hz"] == pytest.approx(800.0, rel=0.005)
     assert figures["peak_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ac_skirts_and_gain_against_input(tmp_path, capsys):
+    freq = np.logspace(1, 5, 801)
+    tilt = 1 / (1 + 1j * freq / 3000.0)
+    response = make_cases.butterworth_bandpass(freq, 1000.0, 800.0) * tilt
+    write_raw(tmp_path / "ac.raw", [("AC Analysis", {"frequency": freq, "v(in)": np.full(freq.size, 0.5 + 0j),
+                                                     "v(out)": response})])
+    code, figures, err = run(["ac", tmp_path / "ac.raw", "--input", "v(in)"], capsys)
+    assert code == 0 and err == ""
+
+    f0 = figures["f0_hz"]
+    gain = lambda f: abs(make_cases.butterworth_bandpass(f, 1000.0, 800.0) / (1 + 1j * f / 3000.0))
+    assert figures["atten_low_db"] == pytest.approx(20 * math.log10(gain(f0) / gain(f0 / 2)), abs=0.02)
+    assert figures["atten_high_db"] == pytest.approx(20 * math.log10(gain(f0) / gain(2 * f0)), abs=0.02)
+    assert figures["atten_high_db"] > figures["atten_low_db"] + 0.5
+    assert figures["gain_f0_db"] == pytest.approx(20 * math.log10(gain(f0) / 0.5), abs=0.02)
+
+
+def test_ac_butterworth_skirts(case_dir, capsys):
+    code, figures, err = run(["ac", case_dir / "ac_binary.raw"], capsys)
+    assert code == 0 and "gain_f0_db" not in figures
+    assert figures["atten_low_db"] == pytest.approx(11.26, abs=0.03)
+    assert figures["atten_high_db"] == pytest.approx(11.26, abs=0.03)
+
+
+def test_ac_zero_input_fails(tmp_path, capsys):
+    (_, ac), = ac_plots()
+    ac = dict(ac)
+    ac["v(in)"] = ac["v(in)"].copy()
+    ac["v(in)"][5] = 0
+    write_raw(tmp_path / "ac.raw", [("AC Analysis", ac)])
+    code, figures, err = run(["ac", tmp_path / "ac.raw", "--input", "v(in)"], capsys)
+    assert code == 1 and figures == {} and "is zero" in err
 
 
 def test_ac_other_vector(case_dir, capsys):
