@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed before the first circuit. A second reading of the plan later added case V1. Figures below come from the schematic (every leaf cell from its xschem netlist, no layout extracted). The sign-off run is ``signoff run signoff/okestag.toml`` at tt, ss_cold and ff_hot, with the 30-sample mismatch run of the ac bench at tt. The crossing runs were made once outside CI, with ``signoff sim`` on a copy of the configuration that adds the corners ss 1.62 V 70 C, ff 1.62 V 0 C, ss 1.62 V 0 C with low MIM capacitance, and ff 1.98 V 70 C with high MIM capacitance.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed before the first circuit. A second reading of the plan later added case V1. The first cut was then simulated over corners and mismatch and read again, which gave cases F1 to F8 below, together with three rows that the first cut had left open.
+
+Unless a row says otherwise, figures come from ``signoff run signoff/okestag.toml`` at tt, ss_cold and ff_hot, with the 30-sample mismatch runs of the ac bench at tt, ss_cold and ff_hot. In that run the filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is simulated as Magic extracts it from the drawn layout, capacitance only, while the bias tree and the buffer are schematics. The fcs and bias benches simulate their block's schematic alone.
 
 .. list-table::
    :header-rows: 1
@@ -16,49 +18,118 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - FCS1 followers drained to the rails see 1.2 V of VDS against 0.3 V on their output devices, so DIBL raises k by 10 to 20 % and gm1 by 8 %.
      - major
      - FCS1 followers drain into VCM, so every quad device has the same VDS. Their DC currents cancel at VCM.
-     - Row fcs_ratio (fcs bench, fit of one slice's DC transfer, schematic). The fit reads k 8 % below 4/15 at tt because it takes the output conductance into k, so the row is open in signoff/pending. Rows f0 and function hold at every corner.
+     - Row fcs_ratio (fcs bench, schematic slice): the quad units' drain currents give the drawn 4/15 exactly at every corner with the drains at VCM. In the macro's operating point (ac bench) Z and the low-pass nodes sit within 1.3 mV of VCM at every corner, so the slices work at that point.
    * - R2
      - An output device has VDS equal to VGS. At ff, 1.98 V, 70 C a short pfet_01v8_lvt unit leaves saturation and loads Z.
      - major
-     - One current density for every FCS: every FCS is built of identical slices at 2.5 nA a side. PMOS quad units are 0.42/40 um in effect (two 0.42/20 um in series).
-     - Rows quad_vds and source_headroom (ac bench). quad_vds reads 0.148 V at ff_hot against 0.15 V and is open; source_headroom reads 0.316 V at ss_cold.
+     - One current density for every FCS: every FCS is built of identical slices of two 2.5 nA units a side. PMOS quad units are pfet_01v8_lvt 0.42/20 um.
+     - Rows quad_vds and source_headroom (ac bench). quad_vds reads 0.156 V at ff_hot and source_headroom 0.311 V at ss_cold, the two ends that bound the PMOS current density.
    * - R3
      - The two slope factors differ, so HD2 is not cancelled and THD is 1.2 to 2 %.
      - major
      - gm is taken from the slice's DC fit (nN and nP per side), and THD is budgeted at 1.6 %.
-     - Row thd (tone bench): 1.56 to 1.81 % over the corners, HD3 under 0.07 %. The fcs bench fits nN 1.30 and nP 2.01 at tt.
+     - Row thd (tone bench): 1.63 to 2.05 % over the corners, HD3 under 0.08 %. The fcs bench fits nN 1.34 and nP 1.99 at tt. See also the THD row of the second table.
    * - R4
      - Clamps released before both bias polarities are up pull Z down and stretch the wake-up.
      - major
      - The clamps are released by bias-ready, which needs a unit source and a unit sink to have ramped their capacitors.
-     - Rows wake (1.74 to 2.31 ms), bias_ready and bias_lag (bias bench). The NMOS and PMOS lines cannot have the same chain depth, since a PMOS diode line needs a sinking feeder; the lag between them is 0.02 ms.
+     - Rows wake (1.72 to 2.36 ms), bias_ready and bias_lag (bias bench). The NMOS and PMOS lines cannot have the same chain depth, since a PMOS diode line needs a sinking feeder. The lag between them is at most 0.020 ms.
    * - R5
      - Node parasitics of the matching-sized quads were undercounted, putting f0 low by 6 %.
      - minor
-     - The drawn capacitors were set from the measured section poles and Q of the schematic.
-     - ac bench section figures fa_hz, qa, fb_hz, qb: 748 Hz and 1329 Hz at tt, Q 1.83 and 1.84. The extracted comparison waits for the layout.
+     - The drawn capacitors are set from the measured section poles and Q of the extracted core.
+     - ac bench section figures fa_hz, qa, fb_hz, qb on the extracted core: 736 Hz and 1337 Hz at tt, Q 1.51 for both (see F3). The core bench reads f0 987 Hz extracted against 1077 Hz on the core's schematic without estimated loads at tt.
    * - R6
      - The mismatch budget left out the quads.
      - minor
-     - PMOS quad units are 16.8 um2 and NMOS units 7.5 um2, 4 and 15 of each a side, in three or two parallel slices per FCS.
-     - Row f0_mismatch: 923 to 1073 Hz over 30 samples at tt.
+     - PMOS quad units are 8.4 um2 and NMOS units 7.5 um2, 4 and 15 of each a side, in three or two parallel slices per FCS, and the shared chain of the bias tree is sized for the spread (F2).
+     - Rows f0_mismatch, 974 to 1003 Hz over 30 samples at tt, and f0_sigma (F2).
    * - R7
      - Power-down current read from the bench's own supply includes the bench PTAT mirror.
      - minor
      - Supply figures come from 0 V sources in series with the VDD and IBIAS pins.
-     - Row pd_current (supply bench): 0.26 nA at ff_hot.
+     - Row pd_current (supply bench): 0.36 nA at ff_hot.
    * - R8
      - The noise budget counted an FCS as twice the noise of a 1/gm resistor.
      - minor
      - Budget restated. The diode chain's noise, mirrored coherently into all ten tails, was found to dominate, so the NB and PB mirror gate lines are filtered by pseudo-resistors.
-     - Row noise (noise bench with its adjoint check): 98 to 120 uV rms. Before the filter it read 197 uV at tt and 220 uV at ff_hot.
+     - Row noise (noise bench with its adjoint check): 67 to 81 uV rms. Before the filter it read 197 uV at tt and 220 uV at ff_hot on the first cut.
    * - R9
      - MIM spread alone exceeds the stretch window, so the stretch row cannot be met before trim.
      - minor
      - None before trim. The stretch row is printed as unmet.
-     - Row f0_stretch: 866 Hz at ss_cold and 1152 Hz at ff_hot.
+     - Row f0_stretch: 846 Hz at ss_cold and 1165 Hz at ff_hot, printed as missed.
    * - V1
      - VCM carries the FCS1 follower signal currents. With a soft VCM source both sections are disturbed, while a stiff bench VCM hides it.
      - major
      - The VCM pin is specified for a source impedance of at most 50 kOhm over 10 Hz to 10 kHz, and every bench feeds VCM through 50 kOhm.
-     - Row vcm_ripple (ac bench): VCM moves by 0.73 to 0.83 % of the input at 1 kHz. Every row above was taken with the 50 kOhm source.
+     - Row vcm_ripple (ac bench): VCM moves by 1.43 to 1.60 % of the input at 1 kHz. Every row above was taken with the 50 kOhm source.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - F1
+     - The benches' PTAT mirror was drawn in the mismatch run like every other device. IBIAS had 2.84 % sigma and most of the spread of f0 followed it.
+     - major
+     - The reference in the benches is a behavioural PTAT current source with the knee and 20 V Early voltage of a weak-inversion mirror, so it draws no mismatch.
+     - The ac bench prints ibias_na. Its sigma over 30 samples at tt is 0.0001 nA (``signoff sim signoff/okestag.toml ac --corner tt --samples 30``). The ac deck of the sign-off run, rerun at tt with the reference scaled by 0.8 and 1.2, moves f0 by -18.9 % and +18.6 %.
+   * - F2
+     - The shared mirror chain set the macro's own f0 spread. Three of 30 samples fell below 800 Hz at ss_cold.
+     - major
+     - The NB feeder and the NB diode have 12 units each instead of 4, since f0 follows NB alone. The NC feeder and diode were sped up to keep the wake-up clean.
+     - Rows f0_sigma, 0.78 % at tt, and f0_extremes, 834 to 861 Hz at ss_cold and 1151 to 1182 Hz at ff_hot over 30 samples each. The bias bench reads 0.73 % sigma on the mean of 20 unit sinks, down from 1.12 %.
+   * - F3
+     - The quads' gate capacitance floats between the slice inputs and couples the section input into the low-pass node, so the cascade passed f0 well below 0 dB.
+     - major
+     - The NMOS quad units, which carried half of the floating capacitance, are 0.5/15 um instead of 2/15 um. Both sections run at Q 1.51 instead of 1.84 with the designed spacing, which restores 0 dB at f0 and keeps the bandwidth at 0.8 f0. The skirts an octave from f0 are then 10.1 dB down against the 11.3 dB of the Butterworth response.
+     - Row gain_f0: +0.12, +0.12 and -0.05 dB at tt, ss_cold and ff_hot. The fcs bench prints cf_pf, 0.103 pF a slice at tt. The ac bench prints atten_low_db and atten_high_db, 10.1 dB at tt.
+   * - F4
+     - The n-well of each PMOS quad adds its capacitance to the slice source node once extracted.
+     - major
+     - The slice schematic carries the drawn well area from the layout script, 643 um2 at 120 aF/um2, until the core is drawn. The drawn core's schematic drops the estimated loads.
+     - Row gain_f0 and its sigma on the extracted core.
+   * - F5
+     - The quads and tails floor the spread of the gain at f0.
+     - minor
+     - The spread was split by device family. The bias tree's PB to NB ratio sets most of it, through the input offset that it gives FCS1, and the 12-unit NB stages reduce it.
+     - Row gain_f0_sigma: 0.224 dB at tt. At ss_cold the same run reads 0.242 dB, which no row judges.
+   * - F6
+     - Patches to the core's schematic alone would be caught only by LVS once the core is drawn.
+     - minor
+     - The layout fault patches the layout script. The circuit faults go into blocks that stay schematic or into the slice table that both generators read.
+     - ``signoff run signoff/okestag_core.toml``: the well_to_vdd fault is caught by LVS. The two circuit faults are not written yet and stand in signoff/pending.
+   * - F7
+     - Ten slices in ten slots have no common centroid.
+     - minor
+     - Eleven slice slots with a dummy at the centre, and a dummy at each end of the row: D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D. The tails sit in the same slots.
+     - The layout script stops with an error unless every group is centred on slot 6. DRC is clean in Magic and KLayout and netgen matches the core.
+   * - F8
+     - ``make tt`` stopped at the first missed row in a fresh clone.
+     - minor
+     - Every bench runs to the end and prints each figure with its status. Only a bench that gives no figure fails.
+     - ``make tt`` in a fresh clone with an empty HOME exits 0 and prints every row.
+   * - Q
+     - quad_vds read 0.148 V at ff_hot against 0.15 V.
+     - minor
+     - The slice uses one 0.42/20 um PMOS unit at two tail units of current in place of two 0.42/20 um units in series at one tail unit, the same current density.
+     - Row quad_vds: 0.156 V at ff_hot, with source_headroom 0.311 V at ss_cold. The margin is 6 mV, and a denser PMOS would cost the headroom at ss_cold.
+   * - K
+     - fcs_ratio read the fit of the slice transfer, which takes the output conductance into k.
+     - minor
+     - The fcs bench saves every quad unit's drain current at the operating point and compares the follower and output sums of each side with 4/15.
+     - Row fcs_ratio: 0 % at every corner, as drawn. The fit stays for the slope factors.
+   * - T
+     - HD2 from the unequal slope factors of the two halves gives most of the THD.
+     - minor
+     - No sizing moves the slope factors far: pfet_01v8_lvt reads n 2.00 to 2.01 from 0.42 to 1.26 um of width, and nfet_01v8_lvt at most 1.41. Three slices were tried: NMOS 2/15 um units gave 2.02 % at tt, 0.5/15 um with Q 1.51 gave 1.87 %, and 0.42/20 um gave 1.74 % but raised the gain spread at ss_cold.
+     - Stretch row thd_stretch, at most 1 %: 1.63 to 2.05 %, printed as missed. The specification's 3 % row holds.
+

@@ -1,6 +1,6 @@
 # okestag
 
-okestag is a power-gated fourth-order Butterworth band-pass filter macro for the always-on acoustic channel of a wearable chip. It is centred on 1 kHz with an 800 Hz bandwidth, draws about a quarter of a microwatt from 1.8 V, and sleeps between listening windows with its bias cut and its signal nodes held at mid-rail. It is designed on SKY130 (1.62 to 1.98 V, 0 to 70 C).
+okestag is a power-gated fourth-order Butterworth band-pass filter macro for the always-on acoustic channel of a wearable chip. It is centred on 1 kHz with an 800 Hz bandwidth, draws 0.3 uW from 1.8 V, and sleeps between listening windows with its bias cut and its signal nodes held at mid-rail. It is designed on SKY130 (1.62 to 1.98 V, 0 to 70 C).
 
 The filter is two stagger-tuned band-pass sections, each a single voltage differencing transconductance amplifier (VDTA) with two capacitors. Each VDTA is built from Arbel-Goldminz floating current sources (FCS) in weak inversion, with the follower drawn 4 units against 15 for the output device, so that the cubic term of each side's transfer cancels (k = 2 - sqrt(3)). Pole frequencies are set by gm and cap_mim_m3_1 alone, and gm follows the PTAT bias current, so f0 does not move with temperature.
 
@@ -8,7 +8,7 @@ The filter is two stagger-tuned band-pass sections, each a single voltage differ
             +---------------- okestag ---------------------------------+
  IN ------->| section A  ---->  section B  ---->  buffer  ------------> |--> OUT (2 pF)
             | VDTA A, C1A C2A   VDTA B, C1B C2B   5T OTA, unity gain    |
-            | 748 Hz, Q 1.84    1336 Hz, Q 1.84                        |
+            | 736 Hz, Q 1.51    1337 Hz, Q 1.51                        |
             |        ^                ^                ^                |
  IBIAS ---->| bias tree: cascode mirrors, 3-bit trim, filtered gates    |
  PD, TRIM ->| PD and TRIM gates, bias-ready release, clamps to VCM      |
@@ -17,53 +17,69 @@ The filter is two stagger-tuned band-pass sections, each a single voltage differ
 
 ## Results
 
-Every figure below is from the schematic: each leaf cell simulated from its xschem netlist with junction areas and estimated wire loads, no layout extracted. They come from `signoff run signoff/okestag.toml` (corners tt 1.8 V 27 C, ss_cold 1.62 V 0 C with high MIM capacitance, ff_hot 1.98 V 70 C with low MIM capacitance, and a 30-sample fixed-seed mismatch run of the ac bench at tt), all at mid trim code 100 and before trim. No figure comes from the Verilog-A model, which is not built yet.
+The figures below come from `signoff run signoff/okestag.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance), with 30-sample fixed-seed mismatch runs of the ac bench, all at mid trim code 100 and before trim. The netlist column says what was simulated. In "core extracted" runs the filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, while the bias tree and the buffer are schematics. "schematic" rows come from the fcs and bias benches, which simulate their block's xschem netlist alone. No figure comes from the Verilog-A model, which is not built yet, so the model_f0 row has no value and stands open in signoff/pending.
 
 The table is printed from that run by `python3 scripts/results_table.py`. Rows from quad_vds down are the project's own, from the design review (doc/design_review.rst).
 
-| row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples at tt | status |
-|---|---|---|---|---|---|---|---|
-| f0 | at least 800, at most 1250 | Hz | 997.1 | 866.3 | 1152 |  | met on the schematic |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 923.4 to 1073 | met on the schematic |
-| f0_stretch | at least 900, at most 1100 | Hz | 997.1 | 866.3 | 1152 |  | missed on the schematic (stretch) |
-| bandwidth | at least 600, at most 1050 | Hz | 774.1 | 684.8 | 872.4 |  | met on the schematic |
-| noise | at most 200 | uV rms | 107.1 | 98.33 | 120.1 |  | met on the schematic |
-| thd | at most 3 | % | 1.638 | 1.806 | 1.558 |  | met on the schematic |
-| wake | at most 5 | ms | 2.006 | 2.309 | 1.736 |  | met on the schematic |
-| function_typical | at least -1.5, at most 1.5 | dB | -1.357 |  |  |  | met on the schematic |
-| function | at least -3, at most 3 | dB | -1.357 | -1.503 | -1.321 |  | met on the schematic |
-| power | at most 1.1 | uW | 0.261 |  |  |  | met on the schematic |
-| pd_current | at most 10 | nA |  |  | 0.2629 |  | met on the schematic |
-| buffer_stability | at least 60 | deg | 85.8 | 86.23 | 85.34 |  | met on the schematic |
-| quad_vds | at least 0.15 | V | 0.3362 | 0.4113 | 0.1482 |  | missed on the schematic |
-| source_headroom | at least 0.3 | V | 0.5162 | 0.3156 | 0.6486 |  | met on the schematic |
-| vcm_ripple | at most 2 | % | 0.7853 | 0.7327 | 0.8337 |  | met on the schematic |
-| fcs_ratio | at most 2 | % | 8.182 | 8.883 | 6.195 |  | missed on the schematic |
-| bias_polarity | at least 0.98, at most 1.02 |  | 0.9928 | 0.9971 | 0.9848 |  | met on the schematic |
-| bias_ready | at least 0.15, at most 1 | ms | 0.6007 | 0.6831 | 0.4973 |  | met on the schematic |
-| bias_lag | at most 0.05 | ms | 0.02114 | 0.001181 | 0.01831 |  | met on the schematic |
-| trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7795 |  | met on the schematic |
-| trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | met on the schematic |
-| model_f0 | at most 5 | % | | | | | not built: the Verilog-A model is open in signoff/pending |
-
-The stretch row (f0 within 900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. The 3-bit trim moves f0 by 5.6 % a step, which is enough to bring both corners inside it.
-
-The crossings of the specification's ranges were run once outside CI with `signoff sim` on a copy of the configuration with four more corners. All of them hold the rows above.
-
-| corner | f0 (Hz) | bandwidth (Hz) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) |
+| row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| ss 1.62 V 70 C, high MIM | 918.6 | 723.9 | -1.48 | 1.29 | 2.18 | 86.3 | 0.359 | 0.444 |
-| ff 1.62 V 0 C, low MIM | 1076.9 | 818.1 | -1.30 | 1.93 | 1.86 | 85.6 | 0.288 | 0.441 |
-| ss 1.62 V 0 C, low MIM | 1071.1 | 812.8 | -1.32 | 1.85 | 1.87 | 85.4 | 0.411 | 0.316 |
-| ff 1.98 V 70 C, high MIM | 931.9 | 734.5 | -1.55 | 1.50 | 3.22 | 86.3 | 0.148 | 0.649 |
+| f0 | at least 800, at most 1250 | Hz | 987.2 | 846.4 | 1165 |  | core extracted | met |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 973.7 to 1003 at tt | core extracted | met |
+| f0_stretch | at least 900, at most 1100 | Hz | 987.2 | 846.4 | 1165 |  | core extracted | missed (stretch) |
+| bandwidth | at least 600, at most 1050 | Hz | 794.8 | 688.2 | 928 |  | core extracted | met |
+| noise | at most 200 | uV rms | 72.49 | 67.14 | 81.37 |  | core extracted | met |
+| thd | at most 3 | % | 1.87 | 2.049 | 1.628 |  | core extracted | met |
+| wake | at most 5 | ms | 2.026 | 2.363 | 1.717 |  | core extracted | met |
+| function_typical | at least -1.5, at most 1.5 | dB | 0.1209 |  |  |  | core extracted | met |
+| function | at least -3, at most 3 | dB | 0.1209 | 0.08402 | -0.04347 |  | core extracted | met |
+| power | at most 1.1 | uW | 0.3049 |  |  |  | core extracted | met |
+| pd_current | at most 10 | nA |  |  | 0.3555 |  | core extracted | met |
+| buffer_stability | at least 60 | deg | 86.27 | 86.7 | 85.81 |  | core extracted | met |
+| quad_vds | at least 0.15 | V | 0.3424 | 0.4305 | 0.1556 |  | core extracted | met |
+| source_headroom | at least 0.3 | V | 0.4967 | 0.3111 | 0.6263 |  | core extracted | met |
+| vcm_ripple | at most 2 | % | 1.538 | 1.432 | 1.596 |  | core extracted | met |
+| fcs_ratio | at most 2 | % | 0 | 0 | 0 |  | schematic | met |
+| bias_polarity | at least 0.98, at most 1.02 |  | 0.9982 | 0.9992 | 0.9965 |  | schematic | met |
+| bias_ready | at least 0.15, at most 1 | ms | 0.6994 | 0.9061 | 0.5049 |  | schematic | met |
+| bias_lag | at most 0.05 | ms | 0.01959 | 0.004569 | 0.002492 |  | schematic | met |
+| trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7803 |  | schematic | met |
+| trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | schematic | met |
+| gain_f0 | at least -0.5, at most 0.5 | dB | 0.1224 | 0.1156 | -0.04857 |  | core extracted | met |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.2238 at tt | core extracted | met |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007834 at tt | core extracted | met |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 833.9 to 861.3 at ss_cold; 1151 to 1182 at ff_hot | core extracted | met |
+| thd_stretch | at most 1 | % | 1.87 | 2.049 | 1.628 |  | core extracted | missed (stretch) |
 
-The open items are listed in signoff/pending, which CI prints. Each section's peak gain is below its designed gm1/gm2 of 1.5, so the cascade passes f0 at about -1.4 dB rather than 0 dB. The design note on the section gain loss gives what is known of the cause.
+The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it. The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.34, nP 1.99 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
+
+Both sections run at Q 1.51 rather than the 1.84 of the Butterworth transform, with the designed spacing. The quads' gate capacitance floats between the slice inputs and takes part of each section's peak gain, and the lower Q gives it back, so the gain at f0 is within 0.2 dB of 0 dB at every corner and the bandwidth stays at 0.8 f0. In exchange, the skirts an octave either side of f0 are 10.1 dB down (atten_low_db and atten_high_db at tt) against 11.3 dB for the Butterworth response, and they fall at 24 dB per octave further out, as before.
+
+f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 801 and 1171 Hz against 987 Hz, so f0 goes as IBIAS to the power 0.94. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
+
+The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, core extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside.
+
+| corner | f0 (Hz) | bandwidth (Hz) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) | VCM ripple (%) | bias ready (ms) | bias lag (ms) | source/sink |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 1.62 V 70 C, high MIM | 912.2 | 740.1 | 0.08 | 1.45 | 2.19 | 86.8 | 0.370 | 0.426 | 1.56 | 0.659 | 0.005 | 0.999 |
+| ff 1.62 V 0 C, low MIM | 1056 | 840.0 | 0.16 | 2.16 | 1.89 | 86.0 | 0.294 | 0.423 | 1.48 | 0.793 | 0.036 | 0.998 |
+| ss 1.62 V 0 C, low MIM | 1046 | 831.5 | 0.18 | 2.05 | 1.91 | 85.9 | 0.431 | 0.311 | 1.47 | 0.839 | 0.005 | 0.999 |
+| ff 1.98 V 70 C, high MIM | 942.1 | 766.1 | -0.10 | 1.61 | 2.12 | 86.7 | 0.156 | 0.626 | 1.60 | 0.567 | 0.002 | 0.997 |
+
+The open items are listed in signoff/pending, which CI prints.
 
 ![response at the three corners](doc/plots/response.png)
 
 ![tone at f0 through wake-up](doc/plots/wake_up.png)
 
-Both plots are drawn by `make plots` from the raw files of the same sign-off run (schematic).
+Both plots are drawn by `make plots` from the raw files of the same sign-off run (core extracted).
+
+## Drawn core
+
+okestag_core is drawn by layout/okestag_core.tcl, a Magic script that places the kit's device generators and wires them. The slices sit in one row of thirteen slots, D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D, where A1 and B1 are the FCS1 slices of each section, A2 and B2 the FCS2 slices and D a dummy, so that every group has its centroid at the centre slot. The script stops unless that holds. Each slice draws its 4 followers among its 15 output units in a common-centroid pattern, with a dummy at each end of every quad row, and the unit tails of each polarity lie in the same slot order. The four capacitor arrays are unit cap_mim_m3_1 devices in one block below the slices, C1 of each section between the halves of its C2, inside a ring of dummy units tied to VSS. Every port is labelled on metal in the top cell.
+
+![the drawn core](doc/plots/core.png)
+
+`signoff run signoff/okestag_core.toml` checks the core alone: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and f0 of the core with the bias tree's schematic on the extracted netlist at every corner (987 Hz at tt, 846 Hz at ss_cold, 1165 Hz at ff_hot). Its planted fault, tests/faults/well_to_vdd.patch, ties one slice's PMOS quad well to VDD in the script, and LVS catches it. Note that Magic counts the metal4 to metal3 overlap under each MIM top plate as capacitance to VSS, about 35 fF for each 20 x 20 um unit, which the device model probably counts already. The capacitors are sized against Magic's netlist as it stands. doc/notes/core-layout.md gives the extracted loads and what each costs.
 
 ## Pins
 
@@ -71,7 +87,7 @@ Both plots are drawn by `make plots` from the raw files of the same sign-off run
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| VCM | analog in | mid-rail, VDD/2, from the chip. It takes the FCS1 follower signal currents of both sections (about 1 % of the input's swing at 1 kHz across 50 kOhm), so its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
+| VCM | analog in | mid-rail, VDD/2, from the chip. It takes the FCS1 follower signal currents of both sections (about 1.6 % of the input's swing at 1 kHz across 50 kOhm), so its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
 | IBIAS | current in | PTAT reference sunk by the macro, 10 nA at 27 C, open in power-down |
 | IN | analog in | signal centred on VCM, a gate input |
 | OUT | analog out | band-pass output centred on VCM, drives the 2 pF sampling capacitor |
@@ -80,11 +96,11 @@ Both plots are drawn by `make plots` from the raw files of the same sign-off run
 
 ## Power-down sequence
 
-While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. A unit source ramps a small capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, about 0.5 to 0.7 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.3 ms after PD falls.
+While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. A unit source ramps a small capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, about 0.5 to 0.9 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
 
 ## Trim
 
-The master current is IBIAS (14 + code)/18. Every FCS current moves with it, so f0 scales by the same factor and Q does not change.
+The master current is IBIAS (14 + code)/18. Every FCS current moves with it, so f0 scales by nearly the same factor (as the current to the power 0.94, see Results) and Q does not change.
 
 | TRIM2..0 | factor | unit current, bias bench |
 |---|---|---|
@@ -92,7 +108,7 @@ The master current is IBIAS (14 + code)/18. Every FCS current moves with it, so 
 | 001 | 0.833 | |
 | 010 | 0.889 | |
 | 011 | 0.944 | |
-| 100 | 1.000 | 2.50 nA at tt |
+| 100 | 1.000 | 2.48 nA at tt |
 | 101 | 1.056 | |
 | 110 | 1.111 | |
 | 111 | 1.167 | 1.166 of mid code, at every corner |
@@ -103,10 +119,12 @@ The bias bench runs codes 000, 100 and 111. f0 at the other codes has not been s
 
 Two commands do all the set-up on a fresh machine and run the work:
 
-    make tt      # installs the Python packages, netlists the cells, runs every bench at tt
+    make tt      # installs the Python packages, netlists the cells, draws the core, runs every bench at tt
     make test    # installs the Python packages and runs the measurement tests
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists, runs the tests and the sign-off, and prints the pending list.
+`make tt` prints every figure and row with its status, and fails only where a bench gives no figure. Longer runs are make targets: `make crossings` runs each block's shortest bench at the four crossings above, `make plots` draws the datasheet curves from the last sign-off run and the picture of the drawn core, and `make layout` writes build/layout/okestag_core.gds.
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off of the macro and `signoff run signoff/okestag_core.toml` that of the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists and the layout, runs the tests and both sign-offs, and prints the pending list.
 
 ## Layout of the sources
 
@@ -114,7 +132,10 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 |---|---|
 | xschem/ | leaf cells: okestag_fcs (one FCS slice, generated by scripts/fcs_schematic.tcl), okestag_clamp, okestag_bias, okestag_buffer |
 | spice/ | okestag_vdta, okestag_core (capacitor arrays typed out by scripts/core_caps.tcl) and the macro okestag |
-| benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, and their post scripts |
+| layout/ | okestag_core.tcl, the Magic script that draws the core |
+| scripts/ | the slice and capacitor tables that the schematic generators and the layout script read, the generators, and the table and plot scripts |
+| benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, core, and their post scripts |
 | measure/ | measurement code that reads ngspice raw files and prints figures |
-| tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time; tests/faults holds the planted faults |
+| doc/ | design review, design notes, plots |
