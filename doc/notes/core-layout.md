@@ -1,6 +1,6 @@
 # Drawn core: checks and what extraction adds
 
-`make layout` draws okestag_core from layout/okestag_core.tcl in about 2 s (1.23e5 um2 with the present capacitors, the lvs figure okestag_core.area_um2), slices in thirteen slots (D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D, the outer dummies as row ends), the capacitor array of 15 x 9 units below. The script follows scripts/fcs_table.tcl and scripts/core_table.tcl: with 3 tail units, 1/10 um NMOS quads, 0.42/15 um PMOS quads, 16 output units and other capacitor counts, it still built clean and matched. Each slice's source nodes are labelled with the schematic's names (xa_x1a_sp and so on), so that the ac bench reads the quad VDS and source headroom on the extracted netlist. Since then it also stops with an error when the followers are not centred among the quad units.
+`make layout` draws okestag_core from layout/okestag_core.tcl in about 2 s (1.13e5 um2 with the present capacitors, the figure okestag_core.area_um2 of `signoff run signoff/okestag_core.toml`), slices in thirteen slots (D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D, the outer dummies as row ends), the capacitor array of 15 x 9 units below. The script follows scripts/fcs_table.tcl and scripts/core_table.tcl: with 3 tail units, 1/10 um NMOS quads, 0.42/15 um PMOS quads, 16 output units and other capacitor counts, it still built clean and matched. Each slice's source nodes are labelled with the schematic's names (xa_x1a_sp and so on), so that the ac bench reads the quad VDS and source headroom on the extracted netlist. Since then it also stops with an error when the followers are not centred among the quad units.
 
 Magic (drc(full)) and the kit's KLayout deck find no errors, and netgen matches 549 devices and 11 ports. Magic's 190 extraction warnings, "device missing 1 terminal", are the shorted dummies. LVS drops them.
 
