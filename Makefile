@@ -1,8 +1,8 @@
 CELLS := $(basename $(notdir $(wildcard xschem/okestag_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := ac noise tone supply stab bias fcs
+BENCHES := ac noise tone supply stab bias fcs model
 
-.PHONY: all setup netlist tt test plots clean crossings
+.PHONY: all setup netlist tt test plots clean crossings schematic
 
 all: netlist
 
@@ -30,7 +30,7 @@ test: setup
 	python3 -m pytest -q tests
 
 # A missed row is printed and the loop goes on; only a bench that gives no figure fails.
-tt: setup netlist layout
+tt: setup netlist layout model
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim signoff/okestag.toml $$bench --corner tt | tee build/tt_$$bench.log; \
@@ -40,8 +40,20 @@ tt: setup netlist layout
 
 plots: setup layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
+	test -f build/schematic/ac/spec/ac/tt/ac.raw || $(MAKE) schematic
 	python3 scripts/plot_datasheet.py
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py
+
+# the benches of the extracted core once more on the core's schematic, for the datasheet
+SCHEMATIC_BENCHES := ac noise tone supply stab
+.PHONY: schematic
+schematic: setup netlist layout
+	@mkdir -p build/schematic
+	for bench in $(SCHEMATIC_BENCHES); do \
+		signoff sim signoff/okestag.toml $$bench --schematic --out build/schematic/$$bench > build/schematic/$$bench.log 2>&1 \
+			|| echo "$$bench: signoff sim exited with $$?"; \
+	done
+	python3 scripts/results_table.py --schematic $(SCHEMATIC_BENCHES:%=build/schematic/%/spec)
 
 # each block's shortest bench once at the crossings of supply, temperature and MIM corner
 CROSSINGS := ss_hot ff_cold_low ss_cold_mim_low ff_hot_mim_high
@@ -62,3 +74,18 @@ build/layout/okestag_core.gds: layout/okestag_core.tcl scripts/fcs_table.tcl scr
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/okestag_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
+
+# behavioural model, compiled by OpenVAF
+.PHONY: model thd-sweep trim-sweep
+model: build/model/okestag.osdi
+
+build/model/okestag.osdi: model/okestag.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# sweeps on the model, outside CI; each writes doc/sweeps/*.csv and doc/plots/*.png
+thd-sweep: setup netlist layout model
+	python3 benches/model_sweep.py thd
+
+trim-sweep: setup netlist layout model
+	python3 benches/model_sweep.py trim

@@ -1,0 +1,93 @@
+# Verilog-A model
+
+model/okestag.va describes the macro by its equations, with the macro's ports (VDD VSS VCM IBIAS IN OUT PD TRIM2 TRIM1 TRIM0). `make model` compiles it with OpenVAF into build/model/okestag.osdi, which a deck loads with `pre_osdi` in its control section and instantiates as an N device of a `.model ... okestag` card. Every parameter is taken at the corner by the model bench from block simulations, and none is typed in from an earlier run.
+
+## Equations
+
+Each slice follows the weak-inversion law of one floating current source, with x = V(A) - V(B):
+
+    Pout = IBp / (1 + kp exp(-x / (nP UT)))      Nout = IBn / (1 + kn exp(x / (nN UT)))
+    I(OUT) = Pout - Nout                          I(OUTB) = (IBp - Pout) - (IBn - Nout) + balance (IBp + IBn) / 2
+
+Pout is drawn from VDD and Nout is sunk to VSS, so the slices' supply current is part of the model. Each section is one VDTA as in the macro. FCS1 is three slices with A on the section input, B on the low-pass node L, OUT on Z and OUTB on VCM. FCS2 is two slices with A on VCM, B and OUT on Z, and OUTB on L. Each slice places cf between its A and B, and each section adds cx between its input and L. L and Z have their capacitance to VSS and their conductance to VCM.
+
+The side currents follow the IBIAS pin and the trim code:
+
+    IBn = units_n mirror_n (14 + code) / 18 I(IBIAS)      IBp = units_p mirror_p (14 + code) / 18 I(IBIAS)
+
+While enabled, the IBIAS pin is held at vbias through 0.1 mS, so the chip's reference sees the macro's pin voltage. In power-down it is held to VDD (see the note on the model operating point in power-down).
+
+The enable is a logistic function of V(PD) about VDD/2 with a 20 mV width, and TRIM2 to TRIM0 are read the same way, so the model holds no discrete event. The slices and the buffer follow the enable at once. A first-order lag of the enable, with a time constant of ready_time / ln 2, stands for bias-ready and releases the 1 uS clamps of L, Z and OUT to VCM as it crosses one half. The buffer is a unity follower about VCM with its measured gain and one pole, driving OUT through 1 mS.
+
+## Parameters
+
+| parameter | meaning | block run | tt value |
+|---|---|---|---|
+| kn, kp, nn, np | slice law per side | slice DC sweep (benches/fcs.sp), fit of measure/fcs.py | 0.2556, 0.2501, 1.338, 1.991 |
+| units_n, units_p | side current of a slice in unit currents | slice fit IB over the bias run's unit current, both per ampere of IBIAS | 2.047, 2.025 |
+| balance | tails' difference beyond the fit's IBp - IBn, over their mean | I(OUT) + I(OUTB) of the slice sweep at x = 0 | 0.0064 |
+| mirror_n, mirror_p | unit current per ampere of IBIAS at code 100 | bias tree, operating points at all eight codes | 0.2503, 0.2499 |
+| ready_time | PD fall to clamp release | bias tree transient | 0.642 ms |
+| cf | floating capacitance of one slice | slice AC point at 1 kHz | 0.1029 pF |
+| cla, cza, clb, czb | node capacitance | core admittance at 1 kHz | 15.92, 26.63, 8.47, 14.62 pF |
+| gla, gza, glb, gzb | node conductance | core admittance at 1 kHz | 0.468, 1.504, 0.460, 1.668 nS |
+| cxa, cxb | section input to L, beyond 3 cf | core admittance at 1 kHz | 0.160, 0.164 pF |
+| buffer_gain, buffer_pole | follower | core run, OUT over ZB | 0.9952, 49.5 kHz |
+| vbias | IBIAS pin voltage | core run, operating point | 0.719 V |
+
+The fitted law's slope at x = 0 reads about 1.1 % under the slope of the sweep itself (38.84 against 39.28 nS at tt), and f0 would move with it. Both sides' currents are therefore scaled by the ratio of the two, which keeps the fitted k and n and gives the sweep's gm.
+
+The core run is the extracted core with the bias tree and the buffer, in the macro's testbench. The extracted okestag_core is copied with LA, ZA and LB brought out as ports, and six AC runs, each with 1 A into one of IN, LA, ZA, LB, ZB and VCM, give the impedance matrix, whose inverse is the admittance matrix of those nodes. A node's capacitance is the imaginary part of its diagonal entry over omega, less the floating capacitance that the model places at that node itself. A node's conductance is the real part, less 2 gm at Z, where FCS2 loads its own input. That conductance therefore also carries the difference between the slice's gm and the gm that the running core shows (about +0.5 %), so the total damping at Z is the core's.
+
+## Model bench
+
+The bench is one command, benches/model.py, listed with the cells okestag_core, okestag_bias and okestag_buffer. At each corner it runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+| run | deck | time at ss_cold |
+|---|---|---|
+| slice DC sweep, AC point and operating point | benches/fcs.sp | 55 s |
+| bias tree transient and operating points at eight codes | benches/model_bias.sp | 10 s |
+| core admittance, six AC sweeps | benches/model_core.sp | 20 s |
+| transistors, AC | benches/ac.sp | 10 s |
+| model, AC | benches/model_ac.sp | 1 s |
+| model, tone at f0 with PD released at 1 ms | benches/model_wake.sp | 1 s |
+
+It writes parameters.json and model/okestag_model.spice in its run folder and prints f0_error_pct (|f0 model / f0 transistors - 1|), bw_error_pct, gain_error_db, the model's f0, bandwidth, gain at f0, THD for 30 mVpp and wake-up time, the transistors' f0, bandwidth and gain, and the parameters above. Any failed simulation, missing vector or unphysical parameter stops it with a non-zero exit.
+
+## Results
+
+| corner | model f0 | transistors f0 | f0 error | bandwidth error | gain at f0, model and transistors | gain error |
+|---|---|---|---|---|---|---|
+| tt | 986.2 Hz | 987.2 Hz | 0.10 % | 0.63 % | +0.271 dB, +0.122 dB | +0.149 dB |
+| ss_cold | 845.6 Hz | 846.4 Hz | 0.10 % | 0.68 % | +0.269 dB, +0.116 dB | +0.153 dB |
+| ff_hot | 1161.2 Hz | 1164.9 Hz | 0.32 % | 0.92 % | +0.094 dB, -0.049 dB | +0.143 dB |
+
+Figures are from the model bench (`signoff sim signoff/okestag.toml model`, runs build/model/sweeps/thd_tt, thd_ss_cold and thd_ff_hot), against the transistors with the core extracted. The model's wake-up time is 2.03, 2.37 and 1.72 ms, and its THD for 30 mVpp is 2.01, 2.23 and 1.64 %. The tone bench on the transistors (core extracted, in the full sign-off run) reads 2.03, 2.36 and 1.72 ms and 1.87, 2.05 and 1.63 %.
+
+The gain at f0 reads about 0.15 dB high at every corner. Solving the measured core admittance for the cascade puts about 0.05 dB of it in terms that the model leaves out, chiefly a phase lag of about 1 us in the FCS1 transconductance and a coupling of about 0.06 pF between each low-pass node and its Z. Most of the rest comes from gm1/gm2. The law raises a slice's gm by 0.57 % for each mV of x, as the slice sweep does (0.52 %), and FCS1 runs 1.2 mV further from x = 0 than FCS2, so the model's gm1/gm2 is 0.7 % above 1.5. The running core shows FCS1 and FCS2 within 0.4 % of each other, in either order, so this part of the law is not what the core does in place.
+
+## Sweeps
+
+`make thd-sweep` runs the model bench at tt, ss_cold and ff_hot and then a 30 ms tone at the model's f0 for eight input amplitudes. doc/sweeps/thd.csv holds the results, and doc/plots/thd.png plots them.
+
+| input | THD tt | THD ss_cold | THD ff_hot |
+|---|---|---|---|
+| 10 mVpp | 0.71 % | 0.79 % | 0.57 % |
+| 30 mVpp | 2.01 % | 2.23 % | 1.64 % |
+| 100 mVpp | 4.26 % | 4.48 % | 3.85 % |
+| 300 mVpp | 3.48 % | 3.58 % | 3.61 % |
+
+THD is nearly all HD2, in proportion to the amplitude up to 50 mVpp. It peaks near 100 mVpp, where the slices start to limit and the gain at f0 has fallen by 0.4 dB, and at 300 mVpp the gain has fallen by 3.8 dB and HD3 reaches 2 %.
+
+`make trim-sweep` runs the model bench at tt, the model's AC response at all eight trim codes, and the transistors' ac bench at codes 000 and 111. doc/sweeps/trim.csv holds the results, and doc/plots/trim.png plots them.
+
+| code | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| model f0 (Hz) | 767.3 | 822.1 | 876.7 | 931.4 | 986.2 | 1040.9 | 1095.5 | 1150.2 |
+| transistors f0 (Hz) | 779.6 | | | | 987.2 | | | 1140.8 |
+
+The model follows (14 + code)/18 within 0.05 %, and so does the bias tree's unit current (within 0.17 % at every code, bias run of the same sweep). The transistors' f0 moves by 0.790 and 1.156 against 0.778 and 1.167, so the model is 1.6 % low at 000 and 0.8 % high at 111. The slice's own gm moves by 0.789 and 1.156 at those codes (slice sweeps run by hand from the sweep's own slice deck, build/model/sweeps/trim_tt/spec/model/tt/slice_trim_0 and slice_trim_7), while nP rises from 1.95 to 2.01. The slope factors rising with the current show the quads leaving weak inversion, so gm grows more slowly than the current, and the model, whose n is fitted at code 100 alone, does not show it.
+
+## Not modelled
+
+The model has no noise, no mismatch, no supply current of the bias tree or the buffer, no slew limit of the buffer and no dependence of n on the bias current. Its clamps are conductances, and its enable and bias-ready are continuous, so it shows no glitch at PD edges.
