@@ -106,7 +106,7 @@ Second review
      - Patches to the core's schematic alone would be caught only by LVS once the core is drawn.
      - minor
      - The layout fault patches the layout script. The circuit faults go into blocks that stay schematic or into the slice table that both generators read.
-     - ``signoff run signoff/okestag_core.toml``: the well_to_vdd fault is caught by LVS. The two circuit faults are not written yet and stand in signoff/pending.
+     - ``signoff run signoff/okestag_core.toml``: well_to_vdd is caught by LVS. ``signoff run signoff/okestag.toml``: trim_set_a_13 (trim set A with 13 fixed units) fails bias_polarity at every corner, 0.941 to 0.944, and buffer_inputs_swapped fails function at every corner, -57 to -91 dB. On the model bench at tt (``signoff sim signoff/okestag.toml model --corner tt`` on a copy with the patch applied), trim_set_a_13 moves model_gain_f0_db from +0.27 to +1.25 dB and the model's wake-up from 2.03 to 1.01 ms, while model f0 moves by 0.3 %, so the model follows the fault through the bias tree's unit currents.
    * - F7
      - Ten slices in ten slots have no common centroid.
      - minor

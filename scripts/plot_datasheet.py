@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's curves from the raw files of a sign-off run (default build/signoff/okestag/spec)."""
+"""Draw the datasheet's curves from the raw files of a sign-off run (default build/signoff/okestag/spec),
+with the schematic core's response from a `signoff sim --schematic` run of the ac bench (default build/schematic/ac/spec)."""
 import os
 import sys
 
@@ -13,21 +14,24 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure.raw import find_plot, read_raw
 
 folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/okestag/spec"
+schematic = sys.argv[2] if len(sys.argv) > 2 else "build/schematic/ac/spec"
 corners = ("tt", "ss_cold", "ff_hot")
 
 # response at the three corners
 figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-for corner in corners:
-    plot = find_plot(read_raw(f"{folder}/ac/{corner}/ac.raw"), "frequency", "v(out)")
-    freq = plot.vectors["frequency"]
-    axes.semilogx(freq, 20 * np.log10(np.abs(plot.vectors["v(out)"])), label=corner)
+for corner, colour in zip(corners, ("C0", "C1", "C2")):
+    for run, style, what in ((folder, "-", "extracted"), (schematic, ":", "schematic")):
+        plot = find_plot(read_raw(f"{run}/ac/{corner}/ac.raw"), "frequency", "v(out)")
+        freq = plot.vectors["frequency"]
+        axes.semilogx(freq, 20 * np.log10(np.abs(plot.vectors["v(out)"])), style, color=colour,
+                      label=f"{corner}, {what}")
 axes.set_xlim(100, 10e3)
 axes.set_ylim(-40, 5)
 axes.set_xlabel("frequency (Hz)")
 axes.set_ylabel("OUT / IN (dB)")
-axes.set_title("okestag response, core extracted, mid trim code")
+axes.set_title("okestag response, mid trim code")
 axes.grid(True, which="both", alpha=0.3)
-axes.legend()
+axes.legend(fontsize=7, ncol=2)
 figure.tight_layout()
 figure.savefig("doc/plots/response.png")
 

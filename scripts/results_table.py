@@ -1,43 +1,52 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import re
-import sys
 import tomllib
 from collections import defaultdict
 
-folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/okestag/spec"
-config = sys.argv[2] if len(sys.argv) > 2 else "signoff/okestag.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-limits = {}
-with open(f"{folder}/table.md") as stream:
-    for line in stream:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8 and cells[0] not in ("Row", "---"):
-            limits[cells[0]] = (cells[1], cells[3], cells[7])
 
-values = defaultdict(lambda: defaultdict(list))
-order = []
-with open(f"{folder}/values.csv") as stream:
-    for row in csv.DictReader(stream):
-        name = row["row"]
-        if name not in values:
-            order.append(name)
-        corner, _, rest = row["where"].partition(" ")
-        corner = corner.rstrip(",")
-        key = corner if not rest else ("statistic" if "of 30 samples" in rest else f"{corner} mismatch")
-        values[name][key].append(float(row["value"]))
-
-specs = {}
-for path in ("signoff/okestag.limits.toml", config):
-    with open(path, "rb") as stream:
-        for spec in tomllib.load(stream).get("spec", []):
-            specs[spec["name"]] = spec
-with open(config, "rb") as stream:
-    decks = {bench["name"]: bench.get("deck", "") for bench in tomllib.load(stream).get("bench", [])}
+def read_limits(folder):
+    limits = {}
+    with open(f"{folder}/table.md") as stream:
+        for line in stream:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                limits[cells[0]] = (cells[1], cells[3], cells[7].replace(" on the schematic", ""))
+    return limits
 
 
-def netlist(figure):
+def read_values(folders):
+    """Figures by row and by corner, 'CORNER mismatch' or 'statistic', in the order first seen."""
+    values = defaultdict(lambda: defaultdict(list))
+    order = []
+    for folder in folders:
+        with open(f"{folder}/values.csv") as stream:
+            for row in csv.DictReader(stream):
+                name = row["row"]
+                if name not in values:
+                    order.append(name)
+                corner, _, rest = row["where"].partition(" ")
+                corner = corner.rstrip(",")
+                key = corner if not rest else ("statistic" if "of 30 samples" in rest else f"{corner} mismatch")
+                values[name][key].append(float(row["value"]))
+    return values, order
+
+
+def read_config(config):
+    specs = {}
+    for path in ("signoff/okestag.limits.toml", config):
+        with open(path, "rb") as stream:
+            for spec in tomllib.load(stream).get("spec", []):
+                specs[spec["name"]] = spec
+    with open(config, "rb") as stream:
+        decks = {bench["name"]: bench.get("deck", "") for bench in tomllib.load(stream).get("bench", [])}
+    return specs, decks
+
+
+def netlist(figure, decks):
     """A bench that instantiates the macro or the core simulates the core extracted."""
     deck = decks.get(figure.split(".")[0], "")
     if not deck:
@@ -57,15 +66,63 @@ def show(numbers):
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
-print("| row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |")
-print("|---|---|---|---|---|---|---|---|---|")
-for name in order:
-    spec = specs.get(name, {})
-    limit, unit, status = limits.get(spec.get("about", ""), ("", "", ""))
-    status = status.replace(" on the schematic", "")
-    figures = values[name]
-    spread = [f"{show(figures[key])} at {key.split()[0]}" for key in figures if key.endswith("mismatch")]
+def spread(figures, spec):
+    parts = [f"{show(figures[key])} at {key.split()[0]}" for key in figures if key.endswith("mismatch")]
     if "statistic" in figures:
-        spread.append(f"{spec.get('statistic', '')} {show(figures['statistic'])} at tt")
-    print(f"| {name} | {limit} | {unit} | " + " | ".join(show(figures.get(corner, [])) for corner in CORNERS)
-          + f" | {'; '.join(spread)} | {netlist(spec.get('figure', ''))} | {status} |")
+        parts.append(f"{spec.get('statistic', '')} {show(figures['statistic'])} at tt")
+    return "; ".join(parts)
+
+
+def over_corners(figures):
+    numbers = [value for corner in CORNERS for value in figures.get(corner, [])]
+    if not numbers:
+        return "", "", ""
+    return show([min(numbers)]), show(figures.get("tt", [])), show([max(numbers)])
+
+
+def results(args):
+    limits = read_limits(args.run)
+    values, order = read_values([args.run])
+    specs, decks = read_config(args.config)
+    print("| row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for name in order:
+        spec = specs.get(name, {})
+        limit, unit, status = limits.get(spec.get("about", ""), ("", "", ""))
+        figures = values[name]
+        print(f"| {name} | {limit} | {unit} | " + " | ".join(show(figures.get(corner, [])) for corner in CORNERS)
+              + f" | {spread(figures, spec)} | {netlist(spec.get('figure', ''), decks)} | {status} |")
+
+
+def datasheet(args):
+    """Least, typical and greatest over the corners, extracted core against its schematic."""
+    limits = read_limits(args.run)
+    extracted, order = read_values([args.run])
+    schematic, _ = read_values(args.schematic)
+    specs, decks = read_config(args.config)
+    print("| row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for name in order:
+        spec = specs.get(name, {})
+        limit, unit, _ = limits.get(spec.get("about", ""), ("", "", ""))
+        cells = [*over_corners(extracted[name]), spread(extracted[name], spec)]
+        kind = netlist(spec.get("figure", ""), decks)
+        if kind == "core extracted" and name in schematic:
+            cells += [*over_corners(schematic[name]), spread(schematic[name], spec)]
+        elif kind == "core extracted":
+            cells += ["not run", "", "", ""]
+        else:
+            cells += [f"as left, {kind}", "", "", ""]
+        print(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + " |")
+
+
+parser = argparse.ArgumentParser(description="results tables from signoff's spec/values.csv")
+parser.add_argument("run", nargs="?", default="build/signoff/okestag/spec", help="spec folder of the sign-off run")
+parser.add_argument("--config", default="signoff/okestag.toml")
+parser.add_argument("--schematic", nargs="+", metavar="FOLDER",
+                    help="spec folders of `signoff sim --schematic` runs; prints the datasheet table")
+args = parser.parse_args()
+if args.schematic:
+    datasheet(args)
+else:
+    results(args)

@@ -15,9 +15,11 @@ The filter is two stagger-tuned band-pass sections, each a single voltage differ
             +-----------------------------------------------------------+
 ```
 
+The datasheet, doc/datasheet.md, gives the pins, the power-down sequence, the trim table, the performance over corners and mismatch for the extracted and the schematic core, and the behavioural model.
+
 ## Results
 
-The figures below come from `signoff run signoff/okestag.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance), with 30-sample fixed-seed mismatch runs of the ac bench, all at mid trim code 100 and before trim. The netlist column says what was simulated. In "core extracted" runs the filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, while the bias tree and the buffer are schematics. "schematic" rows come from the fcs and bias benches, which simulate their block's xschem netlist alone. No figure comes from the Verilog-A model, which is not built yet, so the model_f0 row has no value and stands open in signoff/pending.
+The figures below come from `signoff run signoff/okestag.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance), with 30-sample fixed-seed mismatch runs of the ac bench, all at mid trim code 100 and before trim. The netlist column says what was simulated. In "core extracted" runs the filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, while the bias tree and the buffer are schematics. "schematic" rows come from the fcs and bias benches, which simulate their block's xschem netlist alone. The model_f0 row alone comes from the Verilog-A model, compared with the transistors by the model bench at each corner.
 
 The table is printed from that run by `python3 scripts/results_table.py`. Rows from quad_vds down are the project's own, from the design review (doc/design_review.rst).
 
@@ -35,6 +37,7 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 | power | at most 1.1 | uW | 0.3049 |  |  |  | core extracted | met |
 | pd_current | at most 10 | nA |  |  | 0.3555 |  | core extracted | met |
 | buffer_stability | at least 60 | deg | 86.27 | 86.7 | 85.81 |  | core extracted | met |
+| model_f0 | at most 5 | % | 0.09725 | 0.09688 | 0.3185 |  | model | met |
 | quad_vds | at least 0.15 | V | 0.3424 | 0.4305 | 0.1556 |  | core extracted | met |
 | source_headroom | at least 0.3 | V | 0.4967 | 0.3111 | 0.6263 |  | core extracted | met |
 | vcm_ripple | at most 2 | % | 1.538 | 1.432 | 1.596 |  | core extracted | met |
@@ -50,7 +53,7 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 | f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 833.9 to 861.3 at ss_cold; 1151 to 1182 at ff_hot | core extracted | met |
 | thd_stretch | at most 1 | % | 1.87 | 2.049 | 1.628 |  | core extracted | missed (stretch) |
 
-The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it. The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.34, nP 1.99 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
+The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.34, nP 1.99 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
 Both sections run at Q 1.51 rather than the 1.84 of the Butterworth transform, with the designed spacing. The quads' gate capacitance floats between the slice inputs and takes part of each section's peak gain, and the lower Q gives it back, so the gain at f0 is within 0.2 dB of 0 dB at every corner and the bandwidth stays at 0.8 f0. In exchange, the skirts an octave either side of f0 are 10.1 dB down (atten_low_db and atten_high_db at tt) against 11.3 dB for the Butterworth response, and they fall at 24 dB per octave further out, as before.
 
@@ -65,7 +68,7 @@ The crossings of the specification's ranges were run once outside CI with `make 
 | ss 1.62 V 0 C, low MIM | 1046 | 831.5 | 0.18 | 2.05 | 1.91 | 85.9 | 0.431 | 0.311 | 1.47 | 0.839 | 0.005 | 0.999 |
 | ff 1.98 V 70 C, high MIM | 942.1 | 766.1 | -0.10 | 1.61 | 2.12 | 86.7 | 0.156 | 0.626 | 1.60 | 0.567 | 0.002 | 0.997 |
 
-The open items are listed in signoff/pending, which CI prints.
+The last run ended in SIGNOFF PASS, and signoff/pending, which CI prints, is empty.
 
 ![response at the three corners](doc/plots/response.png)
 
@@ -81,40 +84,6 @@ okestag_core is drawn by layout/okestag_core.tcl, a Magic script that places the
 
 `signoff run signoff/okestag_core.toml` checks the core alone: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and f0 of the core with the bias tree's schematic on the extracted netlist at every corner (987 Hz at tt, 846 Hz at ss_cold, 1165 Hz at ff_hot). Its planted fault, tests/faults/well_to_vdd.patch, ties one slice's PMOS quad well to VDD in the script, and LVS catches it. Note that Magic counts the metal4 to metal3 overlap under each MIM top plate as capacitance to VSS, about 35 fF for each 20 x 20 um unit, which the device model probably counts already. The capacitors are sized against Magic's netlist as it stands. doc/notes/core-layout.md gives the extracted loads and what each costs.
 
-## Pins
-
-| pin | type | function |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | |
-| VCM | analog in | mid-rail, VDD/2, from the chip. It takes the FCS1 follower signal currents of both sections (about 1.6 % of the input's swing at 1 kHz across 50 kOhm), so its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
-| IBIAS | current in | PTAT reference sunk by the macro, 10 nA at 27 C, open in power-down |
-| IN | analog in | signal centred on VCM, a gate input |
-| OUT | analog out | band-pass output centred on VCM, drives the 2 pF sampling capacitor |
-| PD | digital in | 1 = power-down |
-| TRIM2, TRIM1, TRIM0 | digital in | f0 trim, mid code 100 |
-
-## Power-down sequence
-
-While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. A unit source ramps a small capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, about 0.5 to 0.9 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
-
-## Trim
-
-The master current is IBIAS (14 + code)/18. Every FCS current moves with it, so f0 scales by nearly the same factor (as the current to the power 0.94, see Results) and Q does not change.
-
-| TRIM2..0 | factor | unit current, bias bench |
-|---|---|---|
-| 000 | 0.778 | 0.778 of mid code, at every corner |
-| 001 | 0.833 | |
-| 010 | 0.889 | |
-| 011 | 0.944 | |
-| 100 | 1.000 | 2.48 nA at tt |
-| 101 | 1.056 | |
-| 110 | 1.111 | |
-| 111 | 1.167 | 1.166 of mid code, at every corner |
-
-The bias bench runs codes 000, 100 and 111. f0 at the other codes has not been simulated on the transistors; the trim sweep is planned on the model.
-
 ## Using it
 
 Two commands do all the set-up on a fresh machine and run the work:
@@ -122,9 +91,9 @@ Two commands do all the set-up on a fresh machine and run the work:
     make tt      # installs the Python packages, netlists the cells, draws the core, runs every bench at tt
     make test    # installs the Python packages and runs the measurement tests
 
-`make tt` prints every figure and row with its status, and fails only where a bench gives no figure. Longer runs are make targets: `make crossings` runs each block's shortest bench at the four crossings above, `make plots` draws the datasheet curves from the last sign-off run and the picture of the drawn core, and `make layout` writes build/layout/okestag_core.gds.
+`make tt` prints every figure and row with its status, and fails only where a bench gives no figure. Longer runs are make targets: `make crossings` runs each block's shortest bench at the four crossings above, `make schematic` reruns the core's benches on its schematic for the datasheet, `make thd-sweep` and `make trim-sweep` run the model's sweeps, `make plots` draws the datasheet curves from the last sign-off run and the picture of the drawn core, and `make layout` writes build/layout/okestag_core.gds.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem, Magic, netgen, KLayout and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off of the macro and `signoff run signoff/okestag_core.toml` that of the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists and the layout, runs the tests and both sign-offs, and prints the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off of the macro and `signoff run signoff/okestag_core.toml` that of the drawn core. The macro's sign-off also applies the two planted circuit faults of tests/faults (trim set A with 13 fixed units, the buffer's inputs swapped) to a copy and requires each to fail its row, and the core's sign-off does the same with the layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists and the layout, runs the tests and both sign-offs, and prints the pending list.
 
 ## Layout of the sources
 
@@ -133,9 +102,10 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | xschem/ | leaf cells: okestag_fcs (one FCS slice, generated by scripts/fcs_schematic.tcl), okestag_clamp, okestag_bias, okestag_buffer |
 | spice/ | okestag_vdta, okestag_core (capacitor arrays typed out by scripts/core_caps.tcl) and the macro okestag |
 | layout/ | okestag_core.tcl, the Magic script that draws the core |
+| model/ | okestag.va, the Verilog-A model of the macro, compiled by OpenVAF with `make model` |
 | scripts/ | the slice and capacitor tables that the schematic generators and the layout script read, the generators, and the table and plot scripts |
 | benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, core, and their post scripts |
 | measure/ | measurement code that reads ngspice raw files and prints figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time; tests/faults holds the planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots, and the model sweeps' results under doc/sweeps |
