@@ -7,7 +7,7 @@ import numpy as np
 from .fcs import QUAD_UNIT, fcs_fit, floating_capacitance, quad_currents, ratio_errors
 from .figures import MeasureError, bandpass_figures, gain_at_db, integrate_noise, peak_gain, worst
 from .noise import ADJOINT_LIMIT, adjoint_error
-from .raw import RawFileError, find_plot, read_raw
+from .raw import find_plot, only_plot, read_raw
 from .tone import gain_db, tone_figures, wake_time
 
 
@@ -32,16 +32,9 @@ def _dc_vectors(path, *names):
     # ngspice's write wraps a plain vector name in v() or i(), so the sweep
     # v-sweep and a let vector iout are stored as v(v-sweep) and i(iout).
     names = [name.lower() for name in names]
-    found = []
-    for plot in read_raw(path):
-        keys = [_named(plot.vectors, name) for name in names]
-        if None not in keys:
-            found.append([plot.vectors[key] for key in keys])
-    if not found:
-        raise RawFileError(f"{path}: no plot holds {', '.join(names)}")
-    if len(found) > 1:
-        raise RawFileError(f"{path}: several plots hold {', '.join(names)}")
-    return found[0]
+    plot = only_plot(read_raw(path), lambda plot: all(_named(plot.vectors, name) for name in names),
+                     ", ".join(names), path)
+    return [plot.vectors[_named(plot.vectors, name)] for name in names]
 
 
 def _temperature(args):
@@ -138,12 +131,8 @@ def _tone(args):
 
 
 def _quad_plot(path):
-    found = [plot for plot in read_raw(path) if any(QUAD_UNIT.search(name) for name in plot.vectors)]
-    if not found:
-        raise RawFileError(f"{path}: no plot holds quad unit drain currents")
-    if len(found) > 1:
-        raise RawFileError(f"{path}: several plots hold quad unit drain currents")
-    return found[0].vectors
+    return only_plot(read_raw(path), lambda plot: any(QUAD_UNIT.search(name) for name in plot.vectors),
+                     "quad unit drain currents", path).vectors
 
 
 def _fcs(args):

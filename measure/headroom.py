@@ -37,7 +37,8 @@ def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
         drains = (node_voltage(vectors, z), node_voltage(vectors, lowpass), vcm)
         for piece in slices:
             path = f"{vdta}.{piece}"
-            flat = f"{path.rsplit('.', 2)[0]}.{vdta.rsplit('.', 1)[1]}_{piece}"
+            parent, instance = vdta.rsplit(".", 1)
+            flat = f"{parent}.{instance}_{piece}"
             source_p = node_voltage(vectors, f"{path}.sp", f"{flat}_sp")
             source_n = node_voltage(vectors, f"{path}.sn", f"{flat}_sn")
             vds[path] = min(source_p - max(drains), min(drains) - source_n)

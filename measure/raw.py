@@ -35,16 +35,21 @@ def read_raw(path):
     return plots
 
 
+def only_plot(plots, holds, what, path="raw file"):
+    """Return the one plot for which holds(plot) is true; what names its contents in the error."""
+    found = [plot for plot in plots if holds(plot)]
+    if not found:
+        raise RawFileError(f"{path}: no plot holds {what}")
+    if len(found) > 1:
+        titles = ", ".join(repr(plot.name) for plot in found)
+        raise RawFileError(f"{path}: several plots hold {what} ({titles})")
+    return found[0]
+
+
 def find_plot(plots, *names, path="raw file"):
     """Return the one plot that holds all the named vectors."""
     names = [name.lower() for name in names]
-    found = [plot for plot in plots if all(name in plot.vectors for name in names)]
-    if not found:
-        raise RawFileError(f"{path}: no plot holds {', '.join(names)}")
-    if len(found) > 1:
-        titles = ", ".join(repr(plot.name) for plot in found)
-        raise RawFileError(f"{path}: several plots hold {', '.join(names)} ({titles})")
-    return found[0]
+    return only_plot(plots, lambda plot: all(name in plot.vectors for name in names), ", ".join(names), path)
 
 
 # A plot must start with Title and hold only known lines. This stops a point

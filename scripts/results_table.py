@@ -35,20 +35,8 @@ def read_values(folders):
     return values, order
 
 
-def read_config(config):
-    specs = {}
-    for path in ("signoff/okestag.limits.toml", config):
-        with open(path, "rb") as stream:
-            for spec in tomllib.load(stream).get("spec", []):
-                specs[spec["name"]] = spec
-    with open(config, "rb") as stream:
-        decks = {bench["name"]: bench.get("deck", "") for bench in tomllib.load(stream).get("bench", [])}
-    return specs, decks
-
-
-def netlist(figure, decks):
-    """A bench that instantiates the macro or the core simulates the core extracted."""
-    deck = decks.get(figure.split(".")[0], "")
+def deck_netlist(deck):
+    """A deck that instantiates the macro or the core simulates the core extracted; a command bench is the model."""
     if not deck:
         return "model"
     with open(deck) as stream:
@@ -56,6 +44,30 @@ def netlist(figure, decks):
     if re.search(r"^x\S*\s.*\bokestag(_core)?\s*$", text, re.MULTILINE):
         return "core extracted"
     return "schematic"
+
+
+def read_config(config):
+    """Each row's spec by name, and each row's netlist by name from its bench's deck."""
+    specs = {}
+    for path in ("signoff/okestag.limits.toml", config):
+        with open(path, "rb") as stream:
+            for spec in tomllib.load(stream).get("spec", []):
+                specs[spec["name"]] = spec
+    with open(config, "rb") as stream:
+        kinds = {bench["name"]: deck_netlist(bench.get("deck", "")) for bench in tomllib.load(stream).get("bench", [])}
+    netlists = {name: kinds.get(spec["figure"].split(".")[0], "model") for name, spec in specs.items()}
+    return specs, netlists
+
+
+def load(args):
+    """Rows of the sign-off run in order, each with its spec, limit, unit, status, figures and netlist."""
+    limits = read_limits(args.run)
+    values, order = read_values([args.run])
+    specs, netlists = read_config(args.config)
+    for name in order:
+        spec = specs.get(name, {})
+        limit, unit, status = limits.get(spec.get("about", ""), ("", "", ""))
+        yield name, spec, limit, unit, status, values[name], netlists.get(name, "model")
 
 
 def show(numbers):
@@ -81,32 +93,20 @@ def over_corners(figures):
 
 
 def results(args):
-    limits = read_limits(args.run)
-    values, order = read_values([args.run])
-    specs, decks = read_config(args.config)
     print("| row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for name in order:
-        spec = specs.get(name, {})
-        limit, unit, status = limits.get(spec.get("about", ""), ("", "", ""))
-        figures = values[name]
+    for name, spec, limit, unit, status, figures, kind in load(args):
         print(f"| {name} | {limit} | {unit} | " + " | ".join(show(figures.get(corner, [])) for corner in CORNERS)
-              + f" | {spread(figures, spec)} | {netlist(spec.get('figure', ''), decks)} | {status} |")
+              + f" | {spread(figures, spec)} | {kind} | {status} |")
 
 
 def datasheet(args):
     """Least, typical and greatest over the corners, extracted core against its schematic."""
-    limits = read_limits(args.run)
-    extracted, order = read_values([args.run])
     schematic, _ = read_values(args.schematic)
-    specs, decks = read_config(args.config)
     print("| row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for name in order:
-        spec = specs.get(name, {})
-        limit, unit, _ = limits.get(spec.get("about", ""), ("", "", ""))
-        cells = [*over_corners(extracted[name]), spread(extracted[name], spec)]
-        kind = netlist(spec.get("figure", ""), decks)
+    for name, spec, limit, unit, _, figures, kind in load(args):
+        cells = [*over_corners(figures), spread(figures, spec)]
         if kind == "core extracted" and name in schematic:
             cells += [*over_corners(schematic[name]), spread(schematic[name], spec)]
         elif kind == "core extracted":
