@@ -41,18 +41,14 @@ proc tap {kind x0 y0 x1 y1} {
 proc device {kind model w l} {
     global dev
     box values 0 0 0 0
-    if {$model eq "cap_mim_m3_1"} {
-        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l guard 0 topc 1 botc 0
-    }
+    magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l guard 0 topc 1 botc 0
     set cell [instance list celldef proto]
     select cell proto
     delete
     load $cell
     set measure {}
     set layers [dict get {pfet_01v8_lvt {pfetlvt poly m1} pfet_01v8 {pfet poly m1}
-        nfet_01v8_lvt {nfetlvt poly m1} nfet_01v8 {nfet poly m1} cap_mim_m3_1 mimcap} $model]
+        nfet_01v8_lvt {nfetlvt poly m1} nfet_01v8 {nfet poly m1}} $model]
     foreach layer $layers {
         box values -100um -100um 100um 100um
         select area $layer
@@ -63,11 +59,9 @@ proc device {kind model w l} {
     lassign $measure x0 y0 x1 y1 - bottom - top - - - strip
     set centre [expr {($y0 + $y1) / 2.0}]
     set dev($kind) [dict create cell $cell x0 $x0 y0 $y0 x1 $x1 y1 $y1 centre $centre]
-    if {[llength $layers] > 1} {
-        dict set dev($kind) lo [expr {min($bottom, $y0) - $centre}]
-        dict set dev($kind) hi [expr {max($top, $strip + 0.05, $y1) - $centre}]
-        dict set dev($kind) gate [expr {$strip - 0.115 - $centre}]
-    }
+    dict set dev($kind) lo [expr {min($bottom, $y0) - $centre}]
+    dict set dev($kind) hi [expr {max($top, $strip + 0.05, $y1) - $centre}]
+    dict set dev($kind) gate [expr {$strip - 0.115 - $centre}]
 }
 
 proc place {kind x ym} {
@@ -99,6 +93,64 @@ proc stack {kinds count} {
         set y [expr {$y + ceil(($hi - $lo + 0.3) * 20) / 20.0}]
     }
     return $rows
+}
+
+# quad rows from the cursor y up, and a shield line between a follower and a neighbour of another role
+proc quad_stack {kind roles} {
+    global dev y
+    set lo [dict get $dev($kind) lo]
+    set hi [dict get $dev($kind) hi]
+    set rows {}
+    set shields {}
+    set previous {}
+    foreach role $roles {
+        set shielded [expr {$previous ne "" && $role ne $previous && "follower" in [list $role $previous]}]
+        if {$shielded} {
+            set y [expr {$y + 0.5}]
+        }
+        set ym [expr {$y + 0.15 - $lo}]
+        if {$shielded} {
+            lappend shields [expr {([lindex $rows end] + $hi + $ym + $lo) / 2.0}]
+        }
+        lappend rows $ym
+        set y [expr {$y + ceil(($hi - $lo + 0.3) * 20) / 20.0}]
+        set previous $role
+    }
+    return [list $rows $shields]
+}
+
+# shield line between quad rows: poly, li and metal1 contacted along its length
+proc shield {x0 x1 y} {
+    rect poly $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
+    rect li [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
+    rect pc [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.14}] [expr {$y - 0.085}] [expr {$x1 - 0.14}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 + 0.08}] [expr {$y - 0.115}] [expr {$x1 - 0.08}] [expr {$y + 0.115}]
+}
+
+# one cap_mim_m3_1 unit of the kit's layers, centred on the cell origin, with its top-plate contact
+# in a corner and taken off the plate into the west or east gap, or north onto the bottom plate for
+# a dummy. Metal4 covers only that contact, because Magic counts metal4 over the plate as
+# capacitance to metal3, which the top plate shields in silicon.
+proc mim_unit {cell w l side gap} {
+    load $cell
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    rect mimcap -$hw -$hl $hw $hl
+    rect m3 [expr {-$hw - 0.2}] [expr {-$hl - 0.2}] [expr {$hw + 0.2}] [expr {$hl + 0.2}]
+    set cx [expr {$side eq "e" ? $hw - 0.26 : 0.26 - $hw}]
+    set cy [expr {$hl - 0.26}]
+    rect mimcc [expr {$cx - 0.16}] [expr {$cy - 0.16}] [expr {$cx + 0.16}] [expr {$cy + 0.16}]
+    if {$side eq "n"} {
+        rect m4 [expr {$cx - 0.165}] [expr {$cy - 0.165}] [expr {$cx + 0.165}] [expr {$hl + 0.7}]
+        rect m3 [expr {$cx - 0.3}] $hl [expr {$cx + 0.3}] [expr {$hl + 0.8}]
+        via via3 $cx [expr {$hl + 0.5}]
+    } else {
+        set gx [expr {$side eq "e" ? $gap : -$gap}]
+        rect m4 [expr {min($cx, $gx) - 0.165}] [expr {$cy - 0.165}] [expr {max($cx, $gx) + 0.165}] [expr {$cy + 0.165}]
+        via via4 $gx $cy
+    }
+    load okestag_core
 }
 
 drc off
@@ -148,6 +200,11 @@ for {set i 0} {$i < $fcs(followers)} {incr i} {
 if {2 * [tcl::mathop::+ {*}$followers] != $fcs(followers) * ($positions - 1)} {
     error "followers $followers are not centred among $positions quad units"
 }
+set roles [list dummy]
+for {set unit 0} {$unit < $positions} {incr unit} {
+    lappend roles [expr {$unit in $followers ? "follower" : "output"}]
+}
+lappend roles dummy
 
 # slot columns: tail strip, mirror and cascode, quads, all ending at the source strips on edge
 set edge [expr {max($mirror_l + $cascode_l + 1.92, $pquad_l + 2.1, $nquad_l + 1.02)}]
@@ -157,10 +214,34 @@ set tail_strip [expr {$mirror_x - $mirror_l / 2.0 - 1.02}]
 set nquad_strip [expr {$edge - $nquad_l - 1.02}]
 set pquad_strip [expr {$edge - $pquad_l - 1.02}]
 set pitch [expr {$edge + 1.62}]
-set tracks {}
-for {set i 0} {$i < 4} {incr i} {
-    lappend tracks [expr {$edge - min($pquad_l, $nquad_l) + 1.0 + $i}]
+
+# slot tracks of each slice: OUT lies on the quads' west pads, so that an output's drain needs no
+# wire over its gate, and a VCM shield goes between two tracks of other nets
+set lane_pitch 1.0
+foreach name [array names ports] {
+    set slice_nets($name) [dict create SHIELD VCM]
+    foreach role {A B OUT OUTB} net $ports($name) {
+        dict set slice_nets($name) $role $net
+    }
+    set lanes($name) {}
+    set last VCM
+    foreach role {OUT OUTB A B} {
+        set net [dict get $slice_nets($name) $role]
+        if {$net ne $last && "VCM" ni [list $net $last]} {
+            lappend lanes($name) SHIELD
+        }
+        lappend lanes($name) $role
+        set last $net
+    }
 }
+foreach side {n p} {
+    set pad_x($side) [expr {$edge - [set ${side}quad_l] - 0.145}]
+}
+
+# top-plate risers of the capacitor array may run up a slot only west of its tracks,
+# anywhere in a dummy slot
+set riser_lane(slice) [list 0.7 [expr {$pad_x(p) - 1.5}]]
+set riser_lane(dummy) [list 0.7 [expr {$edge - 0.7}]]
 set clamps [expr {[llength $order] * $pitch}]
 set width [expr {$clamps + 8}]
 
@@ -174,16 +255,28 @@ set ntail [stack {nmirror ncascode} $fcs(tail_units)]
 lappend nband $y
 set link [expr {$y + 0.1}]
 set y [expr {$y + 0.8}]
-set nquad [stack nquad [expr {$positions + 2}]]
+lassign [quad_stack nquad $roles] nquad shields(n)
 set nquad_top $y
-set y [expr {$y + 1.5}]
-foreach net {LB ZB LA ZA VCM IN} {
-    set bus($net) [expr {$y + 2.0}]
-    set y [expr {$y + 3.0}]
+
+# signal buses, each between two VCM shields
+set channel {LB ZB LA ZA IN}
+set lines {VCM}
+foreach net $channel {
+    lappend lines $net VCM
+}
+set y [expr {$y + 2.0}]
+set bus(VCM) {}
+foreach net $lines {
+    if {$net eq "VCM"} {
+        lappend bus(VCM) $y
+    } else {
+        set bus($net) $y
+    }
+    set y [expr {$y + 1.5}]
 }
 set y [expr {$y + 0.8}]
 set pwell [list $y]
-set pquad [stack pquad [expr {$positions + 2}]]
+lassign [quad_stack pquad $roles] pquad shields(p)
 lappend pwell $y
 set y [expr {$y + 2.0}]
 set pband [list $y]
@@ -198,8 +291,8 @@ set top [expr {$y + 4.4}]
 foreach net {NB NC PC PB} {
     hwire m3 0 $clamps $bus($net) 0.8
 }
-foreach net {LB ZB LA ZA VCM IN} {
-    hwire m3 0 $width $bus($net) 0.8
+foreach yb [concat $bus(VCM) [lmap net $channel {set bus($net)}]] {
+    hwire m3 0 $width $yb 0.8
 }
 tap p 0 [expr {$bus(VSS) - 0.21}] $width [expr {$bus(VSS) + 0.21}]
 foreach layer {m1 m2 m3} {
@@ -282,11 +375,19 @@ foreach name $order slot [lsearch -all $order *] {
     # quads: a dummy at each end, followers among the outputs
     foreach side {n p} rows [list $nquad $pquad] {
         set xq [expr {$xe - [set ${side}quad_l] / 2.0}]
-        foreach ym $rows row [lsearch -all $rows *] {
+        if {!$dummy} {
+            set tracks {}
+            set track {}
+            foreach role $lanes($name) lane [lsearch -all $lanes($name) *] {
+                set tx [expr {$x + $pad_x($side) + $lane * $lane_pitch}]
+                lappend tracks [dict get $slice_nets($name) $role] $tx
+                dict set track $role $tx
+            }
+        }
+        foreach ym $rows role $roles {
             place ${side}quad $xq $ym
             lassign [pads ${side}quad $xq $ym] w0 w1 e0 e1 yg
-            set unit [expr {$row - 1}]
-            if {$dummy || $unit < 0 || $unit >= $positions} {
+            if {$dummy || $role eq "dummy"} {
                 if {$side eq "p"} {
                     hwire m1 [expr {$x + $pquad_strip + 0.2}] [expr {$xe + 0.9}] $ym
                     hwire m1 [expr {$xe - 0.3}] [expr {$xe + 0.9}] $yg 0.23
@@ -296,21 +397,40 @@ foreach name $order slot [lsearch -all $order *] {
                 }
                 continue
             }
-            set follower [expr {$unit in $followers}]
-            set drain [expr {$x + [lindex $tracks $follower]}]
-            hwire m1 $w0 $drain $ym
-            via via1 $drain $ym
-            via via1 [expr {$x + [lindex $tracks [expr {3 - $follower}]]}] $yg
+            if {$role eq "output"} {
+                via via1 [dict get $track OUT] $ym
+                via via1 [dict get $track B] $yg
+            } else {
+                hwire m1 $w0 [dict get $track OUTB] $ym
+                via via1 [dict get $track OUTB] $ym
+                via via1 [dict get $track A] $yg
+            }
             hwire m1 $e0 [expr {$xe + 0.9}] $ym
         }
-    }
+        if {$dummy} {
+            continue
+        }
 
-    # slot tracks OUT OUTB A B to the channel buses
-    if {!$dummy} {
-        lassign $ports($name) a b out outb
-        foreach track $tracks net [list $out $outb $a $b] {
-            vwire m2 [expr {$x + $track}] [expr {[lindex $nquad 1] - 1}] [expr {[lindex $pquad end-1] + 1}]
-            via via2 [expr {$x + $track}] $bus($net)
+        # shield lines on VCM, taken up at every VCM track
+        set strip [set ${side}quad_strip]
+        foreach ys $shields($side) {
+            shield [expr {$x + $strip + 0.6}] [expr {$xe + 0.45}] $ys
+            foreach {net tx} $tracks {
+                if {$net eq "VCM"} {
+                    via via1 $tx $ys
+                }
+            }
+        }
+
+        # slot tracks to the channel, VCM tracks to every VCM line
+        set far [expr {$side eq "n" ? [lindex $nquad 1] - 1 : [lindex $pquad end-1] + 1}]
+        foreach {net tx} $tracks {
+            set stops $bus($net)
+            set near [expr {$side eq "n" ? [tcl::mathfunc::max {*}$stops] + 0.2 : [tcl::mathfunc::min {*}$stops] - 0.2}]
+            vwire m2 $tx $far $near
+            foreach yb $stops {
+                via via2 $tx $yb
+            }
         }
     }
 }
@@ -328,15 +448,18 @@ set y [lindex $nband 0]
 set nclamp [stack nclamp 4]
 set y [lindex $pband 0]
 set pclamp [stack pclamp 4]
-foreach net {ZA LA ZB LB VCM} tx {1.0 2.0 3.0 4.0 7.0} {
+set clamp_lanes {ZA VCM LA VCM ZB VCM LB}
+foreach net [concat $clamp_lanes VCM] tx {1.0 1.5 2.0 2.5 3.0 3.5 4.0 7.0} {
     vwire m2 [expr {$clamps + $tx}] [expr {[lindex $nclamp 0] - 1}] [expr {[lindex $pclamp end] + 1}]
-    via via2 [expr {$clamps + $tx}] $bus($net)
+    foreach yb $bus($net) {
+        via via2 [expr {$clamps + $tx}] $yb
+    }
 }
 foreach side {n p} rows [list $nclamp $pclamp] {
     foreach ym $rows net {ZA LA ZB LB} {
         place ${side}clamp $clamp_x $ym
         lassign [pads ${side}clamp $clamp_x $ym] w0 w1 e0 e1 yg
-        set tx [expr {$clamps + 1.0 + [lsearch {ZA LA ZB LB} $net]}]
+        set tx [expr {$clamps + 1.0 + 0.5 * [lsearch $clamp_lanes $net]}]
         hwire m1 $tx $w1 $ym
         via via1 $tx $ym
         hwire m1 $e0 [expr {$clamps + 7.0}] $ym
@@ -352,14 +475,12 @@ set cap_l 0
 set total 0
 foreach name $core_caps(names) {
     dict with core_caps($name) {
-        device $name cap_mim_m3_1 $w $l
         set cap_w [expr {max($cap_w, $w)}]
         set cap_l [expr {max($cap_l, $l)}]
-        set lane($name) [expr {4.0 * ([lsearch $core_caps(names) $name] - ([llength $core_caps(names)] - 1) / 2.0)}]
         incr total $units
     }
 }
-device dummy cap_mim_m3_1 $cap_w $cap_l
+set core_caps(dummy) [dict create node VSS w $cap_w l $cap_l]
 set px [expr {$cap_w + 3.0}]
 set py [expr {$cap_l + 3.0}]
 set columns [expr {int($width / $px)}]
@@ -373,8 +494,8 @@ foreach {c1 c2} $core_caps(names) {
     set n2 [dict get $core_caps($c2) units]
     lappend fill {*}[lrepeat [expr {$n2 / 2}] $c2] {*}[lrepeat $n1 $c1] {*}[lrepeat [expr {$n2 - $n2 / 2}] $c2]
 }
-set cap_top -1.2
 for {set column 0} {$column < $columns} {incr column} {
+    set found {}
     for {set row 0} {$row < $rows} {incr row} {
         set name dummy
         if {$column > 0 && $column < $columns - 1 && $row > 0 && $row < $rows - 1} {
@@ -383,42 +504,107 @@ for {set column 0} {$column < $columns} {incr column} {
                 set name [lindex $fill $index]
             }
         }
-        dict with dev($name) {
-            set ux [expr {($column + 0.5) * $px - ($x0 + $x1) / 2.0}]
-            set uy [expr {$cap_top - ($row + 0.5) * $py}]
-            place $name $ux $uy
-            if {$name eq "dummy"} {
-                rect m4 [expr {$ux + $x1 - 0.195}] [expr {$uy - 2}] [expr {$ux + $x1 + 1.3}] [expr {$uy + 2}]
-                continue
+        set placed($column,$row) $name
+        if {$name ne "dummy" && $name ni $found} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] > 2} {
+        error "column $column holds $found; a column may hold two nodes"
+    }
+    lassign $found first($column) second($column)
+}
+
+# column gaps: a column's first node from the top takes the gap west of it, a second node the gap
+# east of it, where the next column's first node must be the same
+for {set gap 1} {$gap < $columns} {incr gap} {
+    set west $second([expr {$gap - 1}])
+    set east $first($gap)
+    if {$west ne "" && $east ne "" && $west ne $east} {
+        error "gap $gap would carry both $west and $east"
+    }
+    set carries($gap) [expr {$east ne "" ? $east : $west}]
+}
+
+# units, each contacted into the gap that carries its node
+set cap_top -1.2
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set name $placed($column,$row)
+        set side [expr {$name eq "dummy" ? "n" : ($name eq $first($column) ? "w" : "e")}]
+        set cell okestag_mim_${name}_$side
+        dict with core_caps($name) {
+            if {$cell ni [cellname list allcells]} {
+                mim_unit $cell $w $l $side [expr {$px / 2.0}]
             }
-            set tx [expr {($column + 0.5) * $px + $lane($name)}]
-            vwire m4 $tx [expr {$uy + $y1 - 0.195}] [expr {$uy + $y1 + 2.1}] 1.6
-            via via4 $tx [expr {$uy + $y1 + 1.3}]
-            set low($column,$name) [expr {$uy + $y1 + 1.3}]
+            set ux [expr {($column + 0.5) * $px}]
+            set uy [expr {$cap_top - ($row + 0.5) * $py}]
+            getcell $cell child 0 0 parent [grid $ux]um [grid $uy]um
+            if {$side ne "n"} {
+                set gap [expr {$side eq "w" ? $column : $column + 1}]
+                set contact [expr {$uy + $l / 2.0 - 0.26}]
+                set low($gap) [expr {[info exists low($gap)] ? min($low($gap), $contact) : $contact}]
+            }
         }
     }
 }
 
-# top plates on metal5, one track a node in each column, up to just below the node's bus
-foreach key [array names low] {
-    lassign [split $key ,] column name
-    set tx [expr {($column + 0.5) * $px + $lane($name)}]
-    set net [dict get $core_caps($name) node]
-    vwire m5 $tx $low($key) [expr {$bus($net) - 1.5}] 1.6
-    via via4 $tx [expr {$bus($net) - 1.5}]
-    vwire m4 $tx [expr {$bus($net) - 1.5}] $bus($net) 0.8
-    via via3 $tx $bus($net)
+# risers: in the top dummy row each gap's metal5 jogs on metal4 to the nearest place clear of the
+# slots' signal wires, 10 um from a riser of another node, and runs up to just below its bus
+set jog [expr {$cap_top - 0.5 * $py}]
+set last {}
+foreach gap [lsort -integer [array names low]] {
+    set node [dict get $core_caps($carries($gap)) node]
+    set xg [expr {$gap * $px}]
+    set floor -1e9
+    if {$last ne ""} {
+        lassign $last last_gap last_x last_node last_hi
+        set floor [expr {$last_x + ($node eq $last_node ? 3.2 : 10.0)}]
+    }
+    set best {}
+    foreach name $order slot [lsearch -all $order *] {
+        lassign $riser_lane([expr {$name eq "D" ? "dummy" : "slice"}]) a b
+        set a [expr {max($slot * $pitch + $a, $floor)}]
+        set b [expr {$slot * $pitch + $b}]
+        if {$a > $b} {
+            continue
+        }
+        set t [expr {min(max($xg, $a), $b)}]
+        if {$best eq "" || abs($t - $xg) < abs($best - $xg)} {
+            set best $t
+        }
+    }
+    if {$best eq ""} {
+        error "no riser place for the top plates in gap $gap"
+    }
+    set lo [expr {min($xg, $best) - 0.8}]
+    if {$last ne "" && $lo < $last_hi + 1.6} {
+        error "the risers of gaps $last_gap and $gap cross"
+    }
+    set last [list $gap $best $node [expr {max($xg, $best) + 0.8}]]
+
+    vwire m5 $xg [expr {$low($gap) - 0.8}] $jog 1.6
+    if {$best != $xg} {
+        via via4 $xg $jog
+        hwire m4 [expr {min($xg, $best)}] [expr {max($xg, $best)}] $jog 0.8
+        via via4 $best $jog
+    }
+    vwire m5 $best $jog [expr {$bus($node) - 1.5}] 1.6
+    via via4 $best [expr {$bus($node) - 1.5}]
+    vwire m4 $best [expr {$bus($node) - 1.5}] $bus($node) 0.8
+    via via3 $best $bus($node)
 }
 set cap_bottom [expr {$cap_top - $rows * $py}]
 rect m3 [expr {$px / 2.0 - $cap_w / 2.0 - 0.3}] [expr {$cap_bottom + ($py - $cap_l) / 2.0 - 0.3}] \
-    [expr {($columns - 0.5) * $px + $cap_w / 2.0 + 1.8}] $bus(VSS)
+    [expr {($columns - 0.5) * $px + $cap_w / 2.0 + 0.3}] $bus(VSS)
 
 # ports, in the order of the schematic
 set bus(CLAMP) [expr {[lindex $nclamp 0] - 0.8}]
 set bus(CLAMPB) [expr {[lindex $pclamp end] + 0.8}]
 foreach {net layer} {IN m3 ZB m3 VCM m3 NB m3 NC m3 PB m3 PC m3 CLAMP m2 CLAMPB m2 VDD m1 VSS m1} {
     set x [expr {$layer eq "m2" ? $clamp_x : 0.4}]
-    box values [grid $x]um [grid $bus($net)]um [grid $x]um [grid $bus($net)]um
+    set yb [lindex $bus($net) 0]
+    box values [grid $x]um [grid $yb]um [grid $x]um [grid $yb]um
     label $net c $layer
 }
 
