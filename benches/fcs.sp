@@ -5,11 +5,12 @@ okestag floating current source slice, operating point, floating capacitance and
 xbias vdd 0 ibias pd trim2 trim1 trim0 nb nc pb pc pdb clamp clampb okestag_bias
 
 * one slice, output and follower drains held at VCM
-xslice a b out outb nb nc pb pc vdd 0 okestag_fcs
+xslice a b out outbn outbp nb nc pb pc vdd 0 okestag_fcs
 va a vcm_src dc 0 ac 1
 vb b vcm_src dc 0
 vout out vcm_src dc 0
-voutb outb vcm_src dc 0
+voutbn outbn vcm_src dc 0
+voutbp outbp vcm_src dc 0
 
 vpd pd_src 0 0
 
@@ -30,7 +31,7 @@ write fcs.raw i(vb) v(a)
 
 dc va -0.3 0.3 5m
 let iout = vout#branch
-let ioutb = voutb#branch
+let ioutb = voutbn#branch + voutbp#branch
 write fcs.raw iout ioutb
 .endc
 .end

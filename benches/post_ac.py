@@ -12,11 +12,14 @@ from measure.raw import find_plot, read_raw
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     plot = find_plot(read_raw(os.path.join(folder, "ac.raw")), "frequency", "section_a", "section_b")
+    poles = {}
     for key in ("a", "b"):
         figures = bandpass_figures(plot.vectors["frequency"], plot.vectors[f"section_{key}"])
+        poles[key] = figures["f0_hz"]
         print(f"f{key}_hz = {figures['f0_hz']:.6g}")
         print(f"q{key} = {figures['q']:.6g}")
         print(f"peak{key}_db = {figures['peak_db']:.6g}")
+    print(f"spacing = {poles['b'] / poles['a']:.6g}")
     op = read_raw(os.path.join(folder, "op.raw"))[0].vectors
     vds, headroom = margins(op)
     print(f"quad_vds_min_v = {vds:.4g}")

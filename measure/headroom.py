@@ -1,11 +1,19 @@
+from string import ascii_lowercase
+
 from .figures import MeasureError, worst
 
-# each VDTA with its Z and low-pass nodes
+
+def slices(fcs1, fcs2):
+    """Instance names of a VDTA's slices, x1a... for FCS1 and x2a... for FCS2."""
+    return tuple(f"x1{letter}" for letter in ascii_lowercase[:fcs1]) + \
+        tuple(f"x2{letter}" for letter in ascii_lowercase[:fcs2])
+
+
+# each VDTA with its Z and low-pass nodes and its slices
 SECTIONS = (
-    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la"),
-    ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb"),
+    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la", slices(3, 2)),
+    ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb", slices(5, 3)),
 )
-SLICES = ("x1a", "x1b", "x1c", "x2a", "x2b")
 SUPPLY = ("vdd",)
 MID_RAIL = ("xdut.vcm", "vcm")
 
@@ -22,7 +30,7 @@ def node_voltage(vectors, *names):
     raise MeasureError(f"operating point has no node {' or '.join(names)}")
 
 
-def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
+def slice_margins(vectors, sections=SECTIONS):
     """Least quad VDS and source headroom of each FCS slice, keyed by instance path.
 
     A slice's quads run from its sources sp and sn to the Z node, the low-pass
@@ -33,9 +41,9 @@ def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
     vcm = node_voltage(vectors, *MID_RAIL)
     vds = {}
     headroom = {}
-    for vdta, z, lowpass in sections:
+    for vdta, z, lowpass, pieces in sections:
         drains = (node_voltage(vectors, z), node_voltage(vectors, lowpass), vcm)
-        for piece in slices:
+        for piece in pieces:
             path = f"{vdta}.{piece}"
             parent, instance = vdta.rsplit(".", 1)
             flat = f"{parent}.{instance}_{piece}"
@@ -46,7 +54,7 @@ def slice_margins(vectors, sections=SECTIONS, slices=SLICES):
     return vds, headroom
 
 
-def margins(vectors, sections=SECTIONS, slices=SLICES):
+def margins(vectors, sections=SECTIONS):
     """Least quad VDS and least source headroom over all FCS slices, in V."""
-    vds, headroom = slice_margins(vectors, sections, slices)
+    vds, headroom = slice_margins(vectors, sections)
     return worst(vds, "min")[0], worst(headroom, "min")[0]

@@ -3,7 +3,7 @@
 # quad units, 4 followers against 15 output devices on each side
 set fcs(followers) 4
 set fcs(outputs) 15
-set fcs(pquad) {pfet_01v8_lvt 0.42 20}
+set fcs(pquad) {pfet_01v8_lvt 0.42 14}
 set fcs(nquad) {nfet_01v8_lvt 0.5 15}
 
 # both quads' gate-source capacitance floats between A and B through SP and SN,

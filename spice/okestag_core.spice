@@ -1,14 +1,24 @@
 .subckt okestag_core IN ZB VCM NB NC PB PC CLAMP CLAMPB VDD VSS
 
 * section A, 748 Hz: VN and X+ share the low-pass node LA, X- is tied back to ZA
-xa IN LA ZA LA ZA VCM NB NC PB PC VDD VSS okestag_vdta
+xa IN LA ZA LA ZA VCM NB NC PB PC NF PF VDD VSS okestag_vdta_a
 
 * section B, 1336 Hz, driven from ZA
-xb ZA LB ZB LB ZB VCM NB NC PB PC VDD VSS okestag_vdta
+xb ZA LB ZB LB ZB VCM NB NC PB PC NF PF VDD VSS okestag_vdta_b
+
+* follower cascode gates: diodes of the cascodes' own size with their sources on VCM,
+* so that every FCS1 follower drain sits at VCM. The unit source and sink carry the same
+* current, which leaves no DC current in VCM
+xmnf NF PB VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnd1 NF NF VCM VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd2 NF NF VCM VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd1 PF PF VCM VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd2 PF PF VCM VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpf PF NB VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * capacitor arrays typed out by scripts/core_caps.tcl
 
-* c1a, 19 units of 20 x 18.69 um
+* c1a, 15 units of 20 x 18.69 um
 xc1a1 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 xc1a2 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 xc1a3 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
@@ -24,12 +34,8 @@ xc1a12 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 xc1a13 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 xc1a14 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 xc1a15 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
-xc1a16 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
-xc1a17 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
-xc1a18 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
-xc1a19 LA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.69
 
-* c2a, 34 units of 20 x 17.59 um
+* c2a, 41 units of 20 x 17.59 um
 xc2a1 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 xc2a2 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 xc2a3 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
@@ -64,8 +70,15 @@ xc2a31 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 xc2a32 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 xc2a33 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 xc2a34 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a35 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a36 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a37 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a38 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a39 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a40 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
+xc2a41 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.59
 
-* c1b, 10 units of 20 x 18.13 um
+* c1b, 14 units of 20 x 18.13 um
 xc1b1 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 xc1b2 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 xc1b3 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
@@ -76,8 +89,12 @@ xc1b7 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 xc1b8 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 xc1b9 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 xc1b10 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b11 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b12 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b13 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
+xc1b14 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.13
 
-* c2b, 18 units of 20 x 17.86 um
+* c2b, 33 units of 20 x 17.86 um
 xc2b1 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 xc2b2 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 xc2b3 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
@@ -96,6 +113,21 @@ xc2b15 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 xc2b16 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 xc2b17 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 xc2b18 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b19 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b20 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b21 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b22 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b23 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b24 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b25 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b26 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b27 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b28 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b29 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b30 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b31 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b32 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
+xc2b33 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.86
 
 * clamps to VCM while CLAMP is high
 xka ZA VCM CLAMP CLAMPB VDD VSS okestag_clamp

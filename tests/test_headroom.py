@@ -9,17 +9,17 @@ import pytest
 
 from make_cases import ac_plots, butterworth_bandpass, write_raw
 from measure import MeasureError, margins, slice_margins
-from measure.headroom import SECTIONS, SLICES
+from measure.headroom import SECTIONS
 
 ROOT = Path(__file__).resolve().parent.parent
-PATHS = [f"{vdta}.{piece}" for vdta, _, _ in SECTIONS for piece in SLICES]
+PATHS = [f"{vdta}.{piece}" for vdta, _, _, pieces in SECTIONS for piece in pieces]
 FIRST, LAST = PATHS[0], PATHS[-1]
 
 
 def operating_point(vds_slice=None, headroom_slice=None, reverse=False):
     """Every slice at 0.38 V of quad VDS and 0.5 V of headroom, but for the two named."""
     nodes = {"vdd": 1.8, "vcm": 0.9}
-    for _, z, lowpass in SECTIONS:
+    for _, z, lowpass, _ in SECTIONS:
         nodes[z] = 0.9
         nodes[lowpass] = 0.88
     for path in PATHS:
