@@ -11,7 +11,7 @@ def slices(fcs1, fcs2):
 
 # each VDTA with its Z and low-pass nodes and its slices
 SECTIONS = (
-    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la", slices(3, 2)),
+    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la", slices(6, 4)),
     ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb", slices(5, 3)),
 )
 SUPPLY = ("vdd",)
