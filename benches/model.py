@@ -10,11 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.figures import MeasureError
-from measure.model import CORE_NODES, admittance, core_nodes, follower_pole, model_errors, printed_figures, require, \
-    tail_difference, trim_errors, unit_mirror
+from measure.model import CORE_NODES, SECTIONS, admittance, core_nodes, follower_pole, model_errors, printed_figures, \
+    require, slice_counts, tail_difference, trim_errors, unit_mirror
 from measure.raw import RawFileError, find_plot, read_raw
 
 BENCHES = ROOT / "benches"
+VDTA = ROOT / "spice" / "okestag_vdta.spice"
 OSDI = ROOT / "build" / "model" / "okestag.osdi"
 
 # the core's nodes that its extracted netlist names but does not bring out
@@ -116,6 +117,20 @@ def operating_point(path, name):
     return plots[0].vectors
 
 
+def section_slices(netlist):
+    """Each section's slice counts, from the netlist if it defines the VDTAs, else from spice/okestag_vdta.spice.
+
+    An extracted core is flat and holds no VDTA subcircuit, so its counts are
+    those of the schematic that it was drawn from.
+    """
+    if subcircuits(netlist) & set(SECTIONS.values()):
+        return slice_counts(netlist, "$SIGNOFF_NETLIST")
+    if not VDTA.is_file():
+        raise BenchError(f"$SIGNOFF_NETLIST defines no {' or '.join(SECTIONS.values())}, and {VDTA.relative_to(ROOT)} "
+                         "does not exist")
+    return slice_counts(VDTA.read_text(), str(VDTA.relative_to(ROOT)))
+
+
 def probe_cells(netlist):
     """The extracted core and the macro again, as okestag_core_probe and okestag_probe, with LA, ZA, LB (and ZB) as ports."""
     match = re.search(r"(?ims)^\.subckt\s+okestag_core\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist)
@@ -145,8 +160,12 @@ def slice_run(folder, header, netlist, temp):
     law = measure(folder, "fcs", str(folder / "fcs.raw"), "--temp", str(temp))
     law = require(law, ("kn", "kp", "nn", "np", "ibn_na", "ibp_na", "gm_ns", "gm_fit_ns", "cf_pf"), "the slice fit")
     law["ibias_na"] = 1e9 * float(operating_point(folder / "fcs.raw", "i(vibias)")["i(vibias)"][0].real)
-    sweep = find_plot(read_raw(folder / "fcs.raw"), "v(v-sweep)", "i(iout)", "i(ioutb)", path="fcs.raw").vectors
-    law["tails_na"] = 1e9 * tail_difference(sweep["v(v-sweep)"], sweep["i(iout)"], sweep["i(ioutb)"])
+    sweep = find_plot(read_raw(folder / "fcs.raw"), "v(v-sweep)", "i(iout)", path="fcs.raw").vectors
+    # the sum of the two follower drains is a let of no type, which write does not wrap in i()
+    followers = next((sweep[name] for name in ("i(ioutb)", "ioutb") if name in sweep), None)
+    if followers is None:
+        raise BenchError("fcs.raw holds no ioutb beside the slice sweep")
+    law["tails_na"] = 1e9 * tail_difference(sweep["v(v-sweep)"], sweep["i(iout)"], followers)
     if not law["ibias_na"] > 0:
         raise BenchError(f"IBIAS of the slice run is {law['ibias_na']:g} nA")
     return law
@@ -169,7 +188,7 @@ def bias_run(folder, header, netlist):
     }
 
 
-def core_run(folder, header, netlist, law):
+def core_run(folder, header, netlist, law, slices):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probe.spice").write_text(probe_cells(netlist))
     simulate(folder, "core node admittances", deck_body(BENCHES / "model_core.sp", netlist),
@@ -192,13 +211,13 @@ def core_run(folder, header, netlist, law):
     if not ibias_na > 0:
         raise BenchError(f"IBIAS of the core run is {ibias_na:g} nA")
     gm = law["gm_ns"] * 1e-9 * ibias_na / law["ibias_na"]
-    nodes = core_nodes(matrix, ADMITTANCE_HZ, law["cf_pf"] * 1e-12, gm)
+    nodes = core_nodes(matrix, ADMITTANCE_HZ, law["cf_pf"] * 1e-12, gm, slices)
     nodes.update(buffer_gain=buffer_gain, buffer_pole=buffer_pole, vbias=float(op["v(ibias)"][0].real),
                  ibias_na=ibias_na)
     return nodes
 
 
-def parameters(law, bias, core):
+def parameters(law, bias, core, slices):
     # The fitted law's slope at x = 0 is about 1 % under the sweep's, which would move f0 as much, so both
     # sides' currents are scaled to give the sweep's gm and keep the fitted k and n.
     scale = law["gm_ns"] / law["gm_fit_ns"]
@@ -208,6 +227,7 @@ def parameters(law, bias, core):
         "units_n": scale * law["ibn_na"] / law["ibias_na"] / bias["mirror_n"],
         "units_p": scale * law["ibp_na"] / law["ibias_na"] / bias["mirror_p"],
         "mirror_n": bias["mirror_n"], "mirror_p": bias["mirror_p"],
+        **slices,
         "cf": law["cf_pf"] * 1e-12,
         **{name: core[name] for name in ("cla", "cza", "clb", "czb", "gla", "gza", "glb", "gzb", "cxa", "cxb")},
         "buffer_gain": core["buffer_gain"], "buffer_pole": core["buffer_pole"],
@@ -225,7 +245,8 @@ def link_model(folder):
 
 
 def write_model(path, values):
-    cards = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    cards = " ".join(f"{name}={value}" if isinstance(value, int) else f"{name}={value:.9g}"
+                     for name, value in values.items())
     Path(path).write_text(f".model okestag_model okestag {cards}\n")
 
 
@@ -243,10 +264,11 @@ def main():
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing; build it with make model")
 
     # block runs
+    slices = section_slices(netlist)
     law = slice_run(work / "slice", header, netlist, temp)
     bias = bias_run(work / "bias", header, netlist)
-    core = core_run(work / "core", header, netlist, law)
-    values = parameters(law, bias, core)
+    core = core_run(work / "core", header, netlist, law, slices)
+    values = parameters(law, bias, core, slices)
     for name, value in values.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is {value}")
@@ -284,6 +306,7 @@ def main():
         **{f"{name}_pf": values[name] * 1e12 for name in ("cla", "cza", "clb", "czb", "cxa", "cxb")},
         **{f"{name}_ns": values[name] * 1e9 for name in ("gla", "gza", "glb", "gzb")},
         "buffer_pole_khz": values["buffer_pole"] * 1e-3,
+        **slices,
     }
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -8,8 +8,9 @@ from .figures import MeasureError, paired
 # nodes of the core's admittance run, in the order of its test currents
 CORE_NODES = ("in", "la", "za", "lb", "zb", "vcm")
 
-SLICES_FCS1 = 3
-SLICES_FCS2 = 2
+# each section's VDTA subcircuit and its names in the model's slice counts
+SECTIONS = {"a": "okestag_vdta_a", "b": "okestag_vdta_b"}
+SLICE_CELL = "okestag_fcs"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
@@ -60,13 +61,62 @@ def admittance(impedance):
     return np.linalg.inv(impedance)
 
 
-def core_nodes(matrix, frequency, cf, gm, slices1=SLICES_FCS1, slices2=SLICES_FCS2):
+def _logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def slice_counts(text, where="netlist"):
+    """FCS1 and FCS2 slice counts of both sections, as {"slices1a": n, "slices2a": n, "slices1b": n, "slices2b": n}.
+
+    A section's slices are its VDTA subcircuit's okestag_fcs instances, x1... for
+    FCS1 and x2... for FCS2.
+    """
+    lines = _logical_lines(text)
+    counts = {}
+    for section, cell in SECTIONS.items():
+        starts = [number for number, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}(\s|$)", line)]
+        if not starts:
+            raise MeasureError(f"{where} holds no subcircuit {cell}")
+        if len(starts) > 1:
+            raise MeasureError(f"{where} defines {cell} {len(starts)} times")
+        found = {"1": 0, "2": 0}
+        for line in lines[starts[0] + 1:]:
+            if re.match(r"(?i)\.ends\b", line):
+                break
+            if re.match(r"(?i)\.subckt\b", line):
+                raise MeasureError(f"{cell} in {where} has no .ends")
+            words = [word for word in line.split() if "=" not in word]
+            if words[0][0] not in "xX" or words[-1].lower() != SLICE_CELL:
+                continue
+            name = words[0].lower()
+            if name[1:2] not in found:
+                raise MeasureError(f"{cell} in {where} holds slice {words[0]}, which is neither x1... nor x2...")
+            found[name[1:2]] += 1
+        else:
+            raise MeasureError(f"{cell} in {where} has no .ends")
+        for fcs, count in found.items():
+            if count == 0:
+                raise MeasureError(f"{cell} in {where} holds no FCS{fcs} slice (x{fcs}... {SLICE_CELL})")
+            counts[f"slices{fcs}{section}"] = count
+    return counts
+
+
+def core_nodes(matrix, frequency, cf, gm, slices):
     """Node capacitance, conductance and input coupling of both sections from the core's admittance matrix.
 
     matrix is indexed as CORE_NODES, cf and gm are one slice's floating
-    capacitance and transconductance. The model places slices1 * cf between
-    each section input and its low-pass node and slices2 * cf between VCM and
-    Z, and its FCS2 loads Z with slices2 * gm, so these are taken out.
+    capacitance and transconductance, and slices holds each section's counts as
+    slice_counts gives them. The model places its FCS1 slices' cf between each
+    section input and its low-pass node and its FCS2 slices' cf between VCM and
+    Z, and its FCS2 loads Z with their gm, so these are taken out.
     """
     matrix = np.asarray(matrix, dtype=complex)
     if matrix.shape != (len(CORE_NODES), len(CORE_NODES)):
@@ -75,30 +125,38 @@ def core_nodes(matrix, frequency, cf, gm, slices1=SLICES_FCS1, slices2=SLICES_FC
         raise MeasureError(f"admittance taken at {frequency!r} Hz")
     if not (cf >= 0 and gm > 0):
         raise MeasureError(f"slice cf {cf!r} F and gm {gm!r} S are not physical")
+    names = [f"slices{fcs}{section}" for section in SECTIONS for fcs in "12"]
+    missing = [name for name in names if name not in slices]
+    if missing:
+        raise MeasureError(f"no slice count {', '.join(missing)}")
+    bad = [name for name in names if not (isinstance(slices[name], int) and slices[name] >= 1)]
+    if bad:
+        raise MeasureError(f"slice count {', '.join(f'{name} {slices[name]!r}' for name in bad)} is not a whole number of slices")
     omega = 2 * math.pi * frequency
     at = {name: index for index, name in enumerate(CORE_NODES)}
 
     def entry(row, column):
         return matrix[at[row], at[column]]
 
+    s1a, s2a, s1b, s2b = (slices[name] for name in ("slices1a", "slices2a", "slices1b", "slices2b"))
     coupling_a = -entry("la", "in").imag / omega
     coupling_b = -entry("lb", "za").imag / omega
     nodes = {
         "cla": entry("la", "la").imag / omega - coupling_a,
-        "cza": entry("za", "za").imag / omega - slices2 * cf - coupling_b,
+        "cza": entry("za", "za").imag / omega - s2a * cf - coupling_b,
         "clb": entry("lb", "lb").imag / omega - coupling_b,
-        "czb": entry("zb", "zb").imag / omega - slices2 * cf,
+        "czb": entry("zb", "zb").imag / omega - s2b * cf,
         "gla": entry("la", "la").real,
-        "gza": entry("za", "za").real - slices2 * gm,
+        "gza": entry("za", "za").real - s2a * gm,
         "glb": entry("lb", "lb").real,
-        "gzb": entry("zb", "zb").real - slices2 * gm,
-        "cxa": coupling_a - slices1 * cf,
-        "cxb": coupling_b - slices1 * cf,
+        "gzb": entry("zb", "zb").real - s2b * gm,
+        "cxa": coupling_a - s1a * cf,
+        "cxb": coupling_b - s1b * cf,
         # slice gm in the running core, for comparison with the slice's own
-        "gm1a": -entry("za", "in").real / slices1,
-        "gm2a": -entry("la", "za").real / slices2,
-        "gm1b": -entry("zb", "za").real / slices1,
-        "gm2b": -entry("lb", "zb").real / slices2,
+        "gm1a": -entry("za", "in").real / s1a,
+        "gm2a": -entry("la", "za").real / s2a,
+        "gm1b": -entry("zb", "za").real / s1b,
+        "gm2b": -entry("lb", "zb").real / s2b,
     }
     for name in ("cla", "cza", "clb", "czb"):
         if not nodes[name] > 0:

@@ -21,9 +21,12 @@ module okestag(VDD, VSS, VCM, IBIAS, IN, OUT, PD, TRIM2, TRIM1, TRIM0);
     parameter real mirror_n = 0.25 from (0:inf);
     parameter real mirror_p = 0.25 from (0:inf);
 
-    // slices per transconductor
-    parameter integer slices1 = 3 from [1:inf);
-    parameter integer slices2 = 2 from [1:inf);
+    // slices per transconductor and section, counted in the netlist. The defaults are out of
+    // range, so a model card without the counts fails at setup instead of running 0 slices.
+    parameter integer slices1a = 0 from [1:inf);
+    parameter integer slices2a = 0 from [1:inf);
+    parameter integer slices1b = 0 from [1:inf);
+    parameter integer slices2b = 0 from [1:inf);
 
     // floating capacitance of one slice between its inputs
     parameter real cf = 0.1e-12 from [0:inf);
@@ -106,19 +109,24 @@ module okestag(VDD, VSS, VCM, IBIAS, IN, OUT, PD, TRIM2, TRIM1, TRIM0);
 
         ibalance = balance * (ibn + ibp) / 2;
 
+        // follower cascode replica, one unit source into VCM and one unit sink out of it
+        I(VDD, VCM) <+ mirror_p * trim * ibias;
+        I(VCM, VSS) <+ mirror_n * trim * ibias;
+
         // section A
         x1a = V(IN, la);
         x2a = V(VCM, za);
-        I(VDD, za) <+ slices1 * source(x1a, ibp, kp, np, ut);
-        I(za, VSS) <+ slices1 * sink(x1a, ibn, kn, nn, ut);
-        I(VDD, VCM) <+ slices1 * (ibp + ibalance - source(x1a, ibp, kp, np, ut));
-        I(VCM, VSS) <+ slices1 * (ibn - sink(x1a, ibn, kn, nn, ut));
-        I(VDD, za) <+ slices2 * source(x2a, ibp, kp, np, ut);
-        I(za, VSS) <+ slices2 * sink(x2a, ibn, kn, nn, ut);
-        I(VDD, la) <+ slices2 * (ibp + ibalance - source(x2a, ibp, kp, np, ut));
-        I(la, VSS) <+ slices2 * (ibn - sink(x2a, ibn, kn, nn, ut));
-        I(IN, la) <+ ddt((slices1 * cf + cxa) * V(IN, la));
-        I(VCM, za) <+ ddt(slices2 * cf * V(VCM, za));
+        I(VDD, za) <+ slices1a * source(x1a, ibp, kp, np, ut);
+        I(za, VSS) <+ slices1a * sink(x1a, ibn, kn, nn, ut);
+        // FCS1 followers drain to the rails through their cascodes, never into VCM
+        I(VDD, VSS) <+ slices1a * (ibp + ibalance - source(x1a, ibp, kp, np, ut));
+        I(VDD, VSS) <+ slices1a * (ibn - sink(x1a, ibn, kn, nn, ut));
+        I(VDD, za) <+ slices2a * source(x2a, ibp, kp, np, ut);
+        I(za, VSS) <+ slices2a * sink(x2a, ibn, kn, nn, ut);
+        I(VDD, la) <+ slices2a * (ibp + ibalance - source(x2a, ibp, kp, np, ut));
+        I(la, VSS) <+ slices2a * (ibn - sink(x2a, ibn, kn, nn, ut));
+        I(IN, la) <+ ddt((slices1a * cf + cxa) * V(IN, la));
+        I(VCM, za) <+ ddt(slices2a * cf * V(VCM, za));
         I(la, VSS) <+ ddt(cla * V(la, VSS));
         I(za, VSS) <+ ddt(cza * V(za, VSS));
         I(la, VCM) <+ gla * V(la, VCM);
@@ -127,16 +135,17 @@ module okestag(VDD, VSS, VCM, IBIAS, IN, OUT, PD, TRIM2, TRIM1, TRIM0);
         // section B
         x1b = V(za, lb);
         x2b = V(VCM, zb);
-        I(VDD, zb) <+ slices1 * source(x1b, ibp, kp, np, ut);
-        I(zb, VSS) <+ slices1 * sink(x1b, ibn, kn, nn, ut);
-        I(VDD, VCM) <+ slices1 * (ibp + ibalance - source(x1b, ibp, kp, np, ut));
-        I(VCM, VSS) <+ slices1 * (ibn - sink(x1b, ibn, kn, nn, ut));
-        I(VDD, zb) <+ slices2 * source(x2b, ibp, kp, np, ut);
-        I(zb, VSS) <+ slices2 * sink(x2b, ibn, kn, nn, ut);
-        I(VDD, lb) <+ slices2 * (ibp + ibalance - source(x2b, ibp, kp, np, ut));
-        I(lb, VSS) <+ slices2 * (ibn - sink(x2b, ibn, kn, nn, ut));
-        I(za, lb) <+ ddt((slices1 * cf + cxb) * V(za, lb));
-        I(VCM, zb) <+ ddt(slices2 * cf * V(VCM, zb));
+        I(VDD, zb) <+ slices1b * source(x1b, ibp, kp, np, ut);
+        I(zb, VSS) <+ slices1b * sink(x1b, ibn, kn, nn, ut);
+        // FCS1 followers drain to the rails through their cascodes, never into VCM
+        I(VDD, VSS) <+ slices1b * (ibp + ibalance - source(x1b, ibp, kp, np, ut));
+        I(VDD, VSS) <+ slices1b * (ibn - sink(x1b, ibn, kn, nn, ut));
+        I(VDD, zb) <+ slices2b * source(x2b, ibp, kp, np, ut);
+        I(zb, VSS) <+ slices2b * sink(x2b, ibn, kn, nn, ut);
+        I(VDD, lb) <+ slices2b * (ibp + ibalance - source(x2b, ibp, kp, np, ut));
+        I(lb, VSS) <+ slices2b * (ibn - sink(x2b, ibn, kn, nn, ut));
+        I(za, lb) <+ ddt((slices1b * cf + cxb) * V(za, lb));
+        I(VCM, zb) <+ ddt(slices2b * cf * V(VCM, zb));
         I(lb, VSS) <+ ddt(clb * V(lb, VSS));
         I(zb, VSS) <+ ddt(czb * V(zb, VSS));
         I(lb, VCM) <+ glb * V(lb, VCM);

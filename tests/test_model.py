@@ -1,11 +1,15 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.figures import MeasureError
 from measure.model import CORE_NODES, admittance, core_nodes, follower_pole, model_errors, printed_figures, require, \
-    tail_difference, trim_errors, unit_mirror
+    slice_counts, tail_difference, trim_errors, unit_mirror
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = 1000.0
 OMEGA = 2 * math.pi * FREQUENCY
@@ -13,9 +17,10 @@ CF = 0.1e-12
 GM = 40e-9
 NODES = {"cla": 16e-12, "cza": 26e-12, "clb": 8e-12, "czb": 15e-12,
          "gla": 0.5e-9, "gza": 1.5e-9, "glb": 0.4e-9, "gzb": 1.7e-9, "cxa": 0.15e-12, "cxb": 0.2e-12}
+SLICES = {"slices1a": 3, "slices2a": 2, "slices1b": 5, "slices2b": 3}
 
 
-def core_matrix(nodes=NODES, cf=CF, gm=GM):
+def core_matrix(nodes=NODES, cf=CF, gm=GM, slices=SLICES):
     """Admittance matrix of the two sections as the model draws them, with IN and VCM held through resistors."""
     at = {name: index for index, name in enumerate(CORE_NODES)}
     matrix = np.zeros((len(CORE_NODES), len(CORE_NODES)), dtype=complex)
@@ -37,47 +42,69 @@ def core_matrix(nodes=NODES, cf=CF, gm=GM):
     ground("in", 1e-4)
     ground("vcm", 2e-5)
     for section, (source, low, z) in {"a": ("in", "la", "za"), "b": ("za", "lb", "zb")}.items():
-        branch(source, low, 1j * OMEGA * (3 * cf + nodes[f"cx{section}"]))
-        branch("vcm", z, 1j * OMEGA * 2 * cf)
+        fcs1, fcs2 = slices[f"slices1{section}"], slices[f"slices2{section}"]
+        branch(source, low, 1j * OMEGA * (fcs1 * cf + nodes[f"cx{section}"]))
+        branch("vcm", z, 1j * OMEGA * fcs2 * cf)
         ground(low, 1j * OMEGA * nodes[f"cl{section}"])
         ground(z, 1j * OMEGA * nodes[f"cz{section}"])
         branch(low, "vcm", nodes[f"gl{section}"])
         branch(z, "vcm", nodes[f"gz{section}"])
-        gm_into(z, source, low, 3 * gm)
-        gm_into(z, "vcm", z, 2 * gm)
-        gm_into(low, z, "vcm", 2 * gm)
+        gm_into(z, source, low, fcs1 * gm)
+        gm_into(z, "vcm", z, fcs2 * gm)
+        gm_into(low, z, "vcm", fcs2 * gm)
     return matrix
 
 
-def test_recovers_nodes_through_the_impedance_matrix():
-    matrix = admittance(np.linalg.inv(core_matrix()))
-    found = core_nodes(matrix, FREQUENCY, CF, GM)
+@pytest.mark.parametrize("slices", [SLICES, {"slices1a": 6, "slices2a": 4, "slices1b": 7, "slices2b": 4}])
+def test_recovers_nodes_through_the_impedance_matrix(slices):
+    matrix = admittance(np.linalg.inv(core_matrix(slices=slices)))
+    found = core_nodes(matrix, FREQUENCY, CF, GM, slices)
     for name, value in NODES.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
     for name in ("gm1a", "gm2a", "gm1b", "gm2b"):
         assert found[name] == pytest.approx(GM, rel=1e-9), name
 
 
+def test_swapped_section_counts_are_seen():
+    swapped = {"slices1a": 5, "slices2a": 3, "slices1b": 3, "slices2b": 2}
+    found = core_nodes(core_matrix(), FREQUENCY, CF, GM, swapped)
+    assert found["cxa"] == pytest.approx(NODES["cxa"] - 2 * CF, rel=1e-9)
+    assert found["cxb"] == pytest.approx(NODES["cxb"] + 2 * CF, rel=1e-9)
+    assert found["gzb"] == pytest.approx(NODES["gzb"] + GM, rel=1e-9)
+    assert found["gm1a"] == pytest.approx(3 / 5 * GM, rel=1e-9)
+    assert found["gm2b"] == pytest.approx(3 / 2 * GM, rel=1e-9)
+
+
+@pytest.mark.parametrize("slices", [
+    {"slices1a": 3, "slices2a": 2, "slices1b": 5},
+    dict(SLICES, slices2b=0),
+    dict(SLICES, slices1a=2.5),
+])
+def test_missing_or_bad_counts_fail(slices):
+    with pytest.raises(MeasureError, match="slice count"):
+        core_nodes(core_matrix(), FREQUENCY, CF, GM, slices)
+
+
 def test_doubled_capacitance_and_halved_gm_are_seen():
     doubled = dict(NODES, cza=2 * NODES["cza"])
-    found = core_nodes(core_matrix(doubled), FREQUENCY, CF, GM)
+    found = core_nodes(core_matrix(doubled), FREQUENCY, CF, GM, SLICES)
     assert found["cza"] == pytest.approx(2 * NODES["cza"], rel=1e-9)
     assert found["cla"] == pytest.approx(NODES["cla"], rel=1e-9)
 
     # the slice's gm taken as twice the core's leaves its damping as a negative node conductance
-    found = core_nodes(core_matrix(gm=GM / 2), FREQUENCY, CF, GM)
+    found = core_nodes(core_matrix(gm=GM / 2), FREQUENCY, CF, GM, SLICES)
     assert found["gza"] == pytest.approx(NODES["gza"] - GM, rel=1e-9)
     assert found["gm1a"] == pytest.approx(GM / 2, rel=1e-9)
 
 
 def test_wrong_frequency_scales_capacitance():
-    found = core_nodes(core_matrix(), 2 * FREQUENCY, CF, GM)
+    found = core_nodes(core_matrix(), 2 * FREQUENCY, CF, GM, SLICES)
     assert found["cla"] == pytest.approx(NODES["cla"] / 2, rel=1e-9)
 
 
 def test_swapped_sign_fails():
     with pytest.raises(MeasureError, match="not positive"):
-        core_nodes(np.conj(core_matrix()), FREQUENCY, CF, GM)
+        core_nodes(np.conj(core_matrix()), FREQUENCY, CF, GM, SLICES)
 
 
 @pytest.mark.parametrize("bad", [
@@ -86,7 +113,7 @@ def test_swapped_sign_fails():
 ])
 def test_bad_matrices_fail(bad):
     with pytest.raises(MeasureError):
-        core_nodes(bad, FREQUENCY, CF, GM)
+        core_nodes(bad, FREQUENCY, CF, GM, SLICES)
 
 
 def test_singular_impedance_fails():
@@ -177,3 +204,58 @@ def test_tail_difference():
         tail_difference(x[::-1], iout, ioutb)
     with pytest.raises(MeasureError):
         tail_difference(x, iout[:-1], ioutb)
+
+
+def test_slice_counts_of_a_known_netlist():
+    text = (ROOT / "tests" / "cases" / "vdta_sections.spice").read_text()
+    assert slice_counts(text) == {"slices1a": 6, "slices2a": 4, "slices1b": 7, "slices2b": 4}
+
+
+def test_slice_counts_of_the_project_netlist():
+    counts = slice_counts((ROOT / "spice" / "okestag_vdta.spice").read_text())
+    assert sorted(counts) == ["slices1a", "slices1b", "slices2a", "slices2b"]
+    assert all(count >= 1 for count in counts.values())
+
+
+def test_slice_counts_fail_without_a_section():
+    text = (ROOT / "tests" / "cases" / "vdta_sections.spice").read_text()
+    with pytest.raises(MeasureError, match="no subcircuit okestag_vdta_b"):
+        slice_counts(text.replace("okestag_vdta_b", "okestag_vdta_c"))
+    with pytest.raises(MeasureError, match="no subcircuit okestag_vdta_a"):
+        slice_counts("")
+    with pytest.raises(MeasureError, match="2 times"):
+        slice_counts(text + text)
+
+
+def test_slice_counts_fail_without_slices():
+    text = (ROOT / "tests" / "cases" / "vdta_sections.spice").read_text()
+    start = text.index(".subckt okestag_vdta_b")
+    body = text[start:text.index(".ends okestag_vdta_b")]
+    without_fcs2 = text.replace(body, "\n".join(line for line in body.splitlines() if not line.startswith("x2")) + "\n")
+    with pytest.raises(MeasureError, match="okestag_vdta_b .* no FCS2 slice"):
+        slice_counts(without_fcs2)
+    with pytest.raises(MeasureError, match="no .ends"):
+        slice_counts(text.replace(".ends okestag_vdta_a", ""))
+    with pytest.raises(MeasureError, match="neither x1"):
+        slice_counts(text.replace("x2d VCM", "x3d VCM", 1))
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_counts_from_netlist_or_vdta_file():
+    bench = bench_module()
+    text = (ROOT / "tests" / "cases" / "vdta_sections.spice").read_text()
+    assert bench.section_slices(text) == {"slices1a": 6, "slices2a": 4, "slices1b": 7, "slices2b": 4}
+
+    # a flat netlist, as extracted, takes its counts from the VDTA file
+    own = slice_counts((ROOT / "spice" / "okestag_vdta.spice").read_text())
+    assert bench.section_slices(".subckt okestag_core IN ZB VCM\n.ends okestag_core\n") == own
+
+    start = text.index(".subckt okestag_vdta_b")
+    with pytest.raises(MeasureError, match="no subcircuit okestag_vdta_b"):
+        bench.section_slices(text[:start])

@@ -7,9 +7,9 @@ model/okestag.va describes the macro by its equations, with the macro's ports (V
 Each slice follows the weak-inversion law of one floating current source, with x = V(A) - V(B):
 
     Pout = IBp / (1 + kp exp(-x / (nP UT)))      Nout = IBn / (1 + kn exp(x / (nN UT)))
-    I(OUT) = Pout - Nout                          I(OUTB) = (IBp - Pout) - (IBn - Nout) + balance (IBp + IBn) / 2
+    I(OUT) = Pout - Nout                          I(OUTBP) + I(OUTBN) = (IBp - Pout) - (IBn - Nout) + balance (IBp + IBn) / 2
 
-Pout is drawn from VDD and Nout is sunk to VSS, so the slices' supply current is part of the model. Each section is one VDTA as in the macro. FCS1 is three slices with A on the section input, B on the low-pass node L, OUT on Z and OUTB on VCM. FCS2 is two slices with A on VCM, B and OUT on Z, and OUTB on L. Each slice places cf between its A and B, and each section adds cx between its input and L. L and Z have their capacitance to VSS and their conductance to VCM.
+Pout is drawn from VDD and Nout is sunk to VSS, so the slices' supply current is part of the model. Each section is one VDTA as in the macro, with its own slice counts (slices1a and slices2a in A, slices1b and slices2b in B). FCS1 has A on the section input, B on the low-pass node L and OUT on Z. Its follower currents are drawn from VDD to VSS, because in the macro each follower drain is held at VCM by a cascode to the rail. FCS2 has A on VCM, B and OUT on Z, and both follower drains on L. Each slice places cf between its A and B, and each section adds cx between its input and L. L and Z have their capacitance to VSS and their conductance to VCM. The cascodes' replica is one unit current into VCM and one out of it.
 
 The side currents follow the IBIAS pin and the trim code:
 
@@ -23,21 +23,22 @@ The enable is a logistic function of V(PD) about VDD/2 with a 20 mV width, and T
 
 | parameter | meaning | block run | tt value |
 |---|---|---|---|
-| kn, kp, nn, np | slice law per side | slice DC sweep (benches/fcs.sp), fit of measure/fcs.py | 0.2556, 0.2501, 1.338, 1.991 |
-| units_n, units_p | side current of a slice in unit currents | slice fit IB over the bias run's unit current, both per ampere of IBIAS | 2.047, 2.025 |
-| balance | tails' difference beyond the fit's IBp - IBn, over their mean | I(OUT) + I(OUTB) of the slice sweep at x = 0 | 0.0064 |
+| slices1a, slices2a, slices1b, slices2b | FCS1 and FCS2 slices of each section | okestag_fcs instances x1... and x2... of okestag_vdta_a and okestag_vdta_b in the netlist | 3, 2, 5, 3 |
+| kn, kp, nn, np | slice law per side | slice DC sweep (benches/fcs.sp), fit of measure/fcs.py | 0.2551, 0.2467, 1.334, 2.083 |
+| units_n, units_p | side current of a slice in unit currents | slice fit IB over the bias run's unit current, both per ampere of IBIAS | 2.055, 2.028 |
+| balance | tails' difference beyond the fit's IBp - IBn, over their mean | I(OUT) + I(OUTBN) + I(OUTBP) of the slice sweep at x = 0 | 0.0089 |
 | mirror_n, mirror_p | unit current per ampere of IBIAS at code 100 | bias tree, operating points at all eight codes | 0.2503, 0.2499 |
-| ready_time | PD fall to clamp release | bias tree transient | 0.642 ms |
-| cf | floating capacitance of one slice | slice AC point at 1 kHz | 0.1029 pF |
-| cla, cza, clb, czb | node capacitance | core admittance at 1 kHz | 15.92, 26.63, 8.47, 14.62 pF |
-| gla, gza, glb, gzb | node conductance | core admittance at 1 kHz | 0.468, 1.504, 0.460, 1.668 nS |
-| cxa, cxb | section input to L, beyond 3 cf | core admittance at 1 kHz | 0.160, 0.164 pF |
+| ready_time | PD fall to clamp release | bias tree transient | 0.597 ms |
+| cf | floating capacitance of one slice | slice AC point at 1 kHz | 0.1254 pF |
+| cla, cza, clb, czb | node capacitance | core admittance at 1 kHz | 11.81, 29.77, 11.01, 24.43 pF |
+| gla, gza, glb, gzb | node conductance | core admittance at 1 kHz | 0.473, 1.215, 0.708, 2.251 nS |
+| cxa, cxb | section input to L, beyond the cf of the section's FCS1 slices | core admittance at 1 kHz | -0.001, -0.002 pF |
 | buffer_gain, buffer_pole | follower | core run, OUT over ZB | 0.9952, 49.5 kHz |
 | vbias | IBIAS pin voltage | core run, operating point | 0.719 V |
 
-The fitted law's slope at x = 0 reads about 1.1 % under the slope of the sweep itself (38.84 against 39.28 nS at tt), and f0 would move with it. Both sides' currents are therefore scaled by the ratio of the two, which keeps the fitted k and n and gives the sweep's gm.
+The tt values are from the core's schematic, which has no wire coupling, so cxa and cxb read zero within the extraction. The fitted law's slope at x = 0 reads about 1.3 % under the slope of the sweep itself (38.17 against 38.65 nS at tt), and f0 would move with it. Both sides' currents are therefore scaled by the ratio of the two, which keeps the fitted k and n and gives the sweep's gm.
 
-The core run is the extracted core with the bias tree and the buffer, in the macro's testbench. The extracted okestag_core is copied with LA, ZA and LB brought out as ports, and six AC runs, each with 1 A into one of IN, LA, ZA, LB, ZB and VCM, give the impedance matrix, whose inverse is the admittance matrix of those nodes. A node's capacitance is the imaginary part of its diagonal entry over omega, less the floating capacitance that the model places at that node itself. A node's conductance is the real part, less 2 gm at Z, where FCS2 loads its own input. That conductance therefore also carries the difference between the slice's gm and the gm that the running core shows (about +0.5 %), so the total damping at Z is the core's.
+The core run is the core as the configuration simulates it (extracted, or its schematic with `--schematic`) with the bias tree and the buffer, in the macro's testbench. The core's okestag_core is copied with LA, ZA and LB brought out as ports, and six AC runs, each with 1 A into one of IN, LA, ZA, LB, ZB and VCM, give the impedance matrix, whose inverse is the admittance matrix of those nodes. A node's capacitance is the imaginary part of its diagonal entry over omega, less the floating capacitance that the model places at that node itself, with each section's own slice counts. A node's conductance is the real part, less the FCS2 slices' gm at Z, where FCS2 loads its own input. That conductance therefore also carries the difference between the slice's gm and the gm that the running core shows (about +0.5 %), so the total damping at Z is the core's.
 
 ## Model bench
 
@@ -45,28 +46,30 @@ The bench is one command, benches/model.py, listed with the cells okestag_core, 
 
 | run | deck | time at ss_cold |
 |---|---|---|
-| slice DC sweep, AC point and operating point | benches/fcs.sp | 55 s |
-| bias tree transient and operating points at eight codes | benches/model_bias.sp | 10 s |
-| core admittance, six AC sweeps | benches/model_core.sp | 20 s |
-| transistors, AC | benches/ac.sp | 10 s |
+| slice DC sweep, AC point and operating point | benches/fcs.sp | 70 s |
+| bias tree transient and operating points at eight codes | benches/model_bias.sp | 7 s |
+| core admittance, six AC sweeps, core schematic | benches/model_core.sp | 53 s |
+| transistors, AC, core schematic | benches/ac.sp | 20 s |
 | model, AC | benches/model_ac.sp | 1 s |
 | model, tone at f0 with PD released at 1 ms | benches/model_wake.sp | 1 s |
 
-It writes parameters.json and model/okestag_model.spice in its run folder and prints f0_error_pct (|f0 model / f0 transistors - 1|), bw_error_pct, gain_error_db, the model's f0, bandwidth, gain at f0, THD for 30 mVpp and wake-up time, the transistors' f0, bandwidth and gain, and the parameters above. Any failed simulation, missing vector or unphysical parameter stops it with a non-zero exit.
+The slice counts are read from okestag_vdta_a and okestag_vdta_b in $SIGNOFF_NETLIST. An extracted core is flat and defines neither, and its counts are then read from spice/okestag_vdta.spice. It writes parameters.json and model/okestag_model.spice in its run folder and prints f0_error_pct (|f0 model / f0 transistors - 1|), bw_error_pct, gain_error_db, the model's f0, bandwidth, gain at f0, THD for 30 mVpp and wake-up time, the transistors' f0, bandwidth and gain, the slice counts and the parameters above. Any failed simulation, missing vector, missing slice count or unphysical parameter stops it with a non-zero exit.
 
 ## Results
 
 | corner | model f0 | transistors f0 | f0 error | bandwidth error | gain at f0, model and transistors | gain error |
 |---|---|---|---|---|---|---|
-| tt | 986.2 Hz | 987.2 Hz | 0.10 % | 0.63 % | +0.271 dB, +0.122 dB | +0.149 dB |
-| ss_cold | 845.6 Hz | 846.4 Hz | 0.10 % | 0.68 % | +0.269 dB, +0.116 dB | +0.153 dB |
-| ff_hot | 1161.2 Hz | 1164.9 Hz | 0.32 % | 0.92 % | +0.094 dB, -0.049 dB | +0.143 dB |
+| tt | 1047.7 Hz | 1046.7 Hz | 0.094 % | 0.21 % | +0.283 dB, +0.322 dB | -0.039 dB |
+| ss_cold | 893.5 Hz | 892.4 Hz | 0.127 % | 0.21 % | +0.252 dB, +0.264 dB | -0.012 dB |
+| ff_hot | 1239.9 Hz | 1240.5 Hz | 0.050 % | 0.35 % | +0.178 dB, +0.258 dB | -0.080 dB |
 
-Figures are from the model bench (`signoff sim signoff/okestag.toml model`, runs build/model/sweeps/thd_tt, thd_ss_cold and thd_ff_hot), against the transistors with the core extracted. The model's wake-up time is 2.03, 2.37 and 1.72 ms, and its THD for 30 mVpp is 2.01, 2.23 and 1.64 %. The tone bench on the transistors (core extracted, in the full sign-off run) reads 2.03, 2.36 and 1.72 ms and 1.87, 2.05 and 1.63 %.
+Figures are from the model bench on the core's schematic (`signoff sim signoff/okestag.toml model --schematic`) with 3:2 slices in section A and 5:3 in B, because the drawn core does not match these slices yet. The model's wake-up time is 1.91, 2.24 and 1.61 ms, and its THD for 30 mVpp is 1.73, 1.88 and 1.48 %. The tone bench on the transistors has not been run on this circuit for comparison.
 
-The gain at f0 reads about 0.15 dB high at every corner. Solving the measured core admittance for the cascade puts about 0.05 dB of it in terms that the model leaves out, chiefly a phase lag of about 1 us in the FCS1 transconductance and a coupling of about 0.06 pF between each low-pass node and its Z. Most of the rest comes from gm1/gm2. The law raises a slice's gm by 0.57 % for each mV of x, as the slice sweep does (0.52 %), and FCS1 runs 1.2 mV further from x = 0 than FCS2, so the model's gm1/gm2 is 0.7 % above 1.5. The running core shows FCS1 and FCS2 within 0.4 % of each other, in either order, so this part of the law is not what the core does in place.
+On the earlier circuit, with FCS1's followers draining into VCM and the core extracted, the model read about 0.15 dB above the transistors at f0 at every corner. About 0.05 dB of that was put down to an FCS1 phase lag and an L to Z coupling that the model leaves out, and the rest to gm1/gm2 in the law. On the schematic of the present circuit the model reads 0.01 to 0.08 dB under the transistors, and the earlier analysis has not been repeated.
 
 ## Sweeps
+
+The sweeps below were recorded on the earlier circuit (3:2 slices in both sections, FCS1's followers draining into VCM, core extracted) and have not been rerun since the change.
 
 `make thd-sweep` runs the model bench at tt, ss_cold and ff_hot and then a 30 ms tone at the model's f0 for eight input amplitudes. doc/sweeps/thd.csv holds the results, and doc/plots/thd.png plots them.
 
