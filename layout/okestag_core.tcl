@@ -8,7 +8,8 @@ proc grid {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    box values [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
+        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -27,6 +28,14 @@ proc via {type x y} {
     }
     set half [dict get {via1 0.16 via2 0.2 via3 0.2 via4 0.6} $type]
     hwire $type [expr {$x - $half}] [expr {$x + $half}] $y [expr {2 * $half}]
+}
+
+# a slot track's contact down to metal1, from metal3 where the track is lifted
+proc drop {x y lifted} {
+    via via1 $x $y
+    if {$lifted} {
+        via via2 $x $y
+    }
 }
 
 # tap strip of kind n or p, contacted up to metal1
@@ -67,6 +76,25 @@ proc device {kind model w l} {
 proc place {kind x ym} {
     global dev
     getcell [dict get $dev($kind) cell] child 0 0 parent [grid $x]um [grid [expr {$ym - [dict get $dev($kind) centre]}]]um
+}
+
+# two devices of one kind in series on a shared pad, their gate strips joined over it
+proc series {kind single} {
+    global dev
+    dict with dev($single) {
+        set step [expr {$x1 - $x0 + 0.29}]
+        set strip [expr {$centre + $gate}]
+        set join [list [expr {$x1 - $step / 2.0 - 0.5}] [expr {$x0 + $step / 2.0 + 0.5}]]
+    }
+    set cell okestag_$kind
+    load $cell
+    foreach offset [list [expr {-$step / 2.0}] [expr {$step / 2.0}]] {
+        getcell [dict get $dev($single) cell] child 0 0 parent [grid $offset]um 0um
+    }
+    hwire m1 {*}$join $strip 0.23
+    load okestag_core
+    set dev($kind) [dict replace $dev($single) cell $cell \
+        x0 [expr {[dict get $dev($single) x0] - $step / 2.0}] x1 [expr {[dict get $dev($single) x1] + $step / 2.0}]]
 }
 
 # a device at x on centre line ym: west pad, east pad, gate strip
@@ -159,7 +187,8 @@ cellname create okestag_core
 load okestag_core
 
 lassign $fcs(pquad) model w pquad_l
-device pquad $model $w $pquad_l
+device phalf $model $w $pquad_l
+series pquad phalf
 lassign $fcs(nquad) model w nquad_l
 device nquad $model $w $nquad_l
 lassign $fcs(mirror) w mirror_l
@@ -171,9 +200,13 @@ device ncascode nfet_01v8 $w $cascode_l
 device pclamp pfet_01v8 0.42 1
 device nclamp nfet_01v8 0.42 1
 
+# follower drain cascodes, also the replica's diodes
+device ndrain nfet_01v8_lvt 1 1
+device pdrain pfet_01v8_lvt 1 1
+
 # placement: slot order, and each group's centroid in slots
-set order {D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D}
-set centroids {A1 6 B1 6 A2 6 B2 6 A 6 B 6}
+set order {D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D}
+set centroids {A1 10 B1 10 A2 10 B2 10 A 10 B 10}
 foreach {group centroid} $centroids {
     set slots [lsearch -all -regexp $order "^$group"]
     if {[tcl::mathop::+ {*}$slots] != $centroid * [llength $slots]} {
@@ -181,12 +214,13 @@ foreach {group centroid} $centroids {
     }
 }
 
-# slice ports A B OUT OUTB on the core's nets
+# slice ports A B OUT OUTBN OUTBP on the core's nets; DN and DP are the follower drains of an
+# FCS1 slice, which end on its own cascodes
 array set ports {
-    A1 {IN LA ZA VCM}
-    A2 {VCM ZA ZA LA}
-    B1 {ZA LB ZB VCM}
-    B2 {VCM ZB ZB LB}
+    A1 {IN LA ZA DN DP}
+    A2 {VCM ZA ZA LA LA}
+    B1 {ZA LB ZB DN DP}
+    B2 {VCM ZB ZB LB LB}
 }
 
 # followers common-centroid among the output units: spread evenly, the second half mirrors the first
@@ -207,42 +241,57 @@ for {set unit 0} {$unit < $positions} {incr unit} {
 lappend roles dummy
 
 # slot columns: tail strip, mirror and cascode, quads, all ending at the source strips on edge
-set edge [expr {max($mirror_l + $cascode_l + 1.92, $pquad_l + 2.1, $nquad_l + 1.02)}]
+foreach side {n p} {
+    set span($side) [expr {[dict get $dev(${side}quad) x1] - [dict get $dev(${side}quad) x0]}]
+}
+set edge [expr {max($mirror_l + $cascode_l + 1.92, $span(p) + 2.1, $span(n) + 1.02)}]
 set mirror_x [expr {$edge - $cascode_l - 0.9 - $mirror_l / 2.0}]
 set cascode_x [expr {$edge - $cascode_l / 2.0}]
 set tail_strip [expr {$mirror_x - $mirror_l / 2.0 - 1.02}]
-set nquad_strip [expr {$edge - $nquad_l - 1.02}]
-set pquad_strip [expr {$edge - $pquad_l - 1.02}]
+set nquad_strip [expr {$edge - $span(n) - 1.02}]
+set pquad_strip [expr {$edge - $span(p) - 1.02}]
 set pitch [expr {$edge + 1.62}]
 
-# slot tracks of each slice: OUT lies on the quads' west pads, so that an output's drain needs no
-# wire over its gate, and a VCM shield goes between two tracks of other nets
+# slot tracks of each slice and stack: OUT lies on the quads' west pads, so that an output's drain
+# needs no wire over its gate, and a VCM shield goes between two tracks of other nets. The OUT
+# track sits 0.19 um west of the pad centre, as far from the gate strips as the tap strip's metal1
+# allows, to keep each output unit's drain wiring off its own gate
 set lane_pitch 1.0
+set out_offset 0.19
 foreach name [array names ports] {
-    set slice_nets($name) [dict create SHIELD VCM]
-    foreach role {A B OUT OUTB} net $ports($name) {
-        dict set slice_nets($name) $role $net
-    }
-    set lanes($name) {}
-    set last VCM
-    foreach role {OUT OUTB A B} {
-        set net [dict get $slice_nets($name) $role]
-        if {$net ne $last && "VCM" ni [list $net $last]} {
-            lappend lanes($name) SHIELD
+    lassign $ports($name) a b out outbn outbp
+    foreach side {n p} outb [list $outbn $outbp] {
+        set nets [dict create SHIELD VCM A $a B $b OUT $out OUTB $outb]
+        set slice_nets($name,$side) $nets
+        set lanes($name,$side) {}
+        set last VCM
+        foreach role {OUT OUTB A B} {
+            set net [dict get $nets $role]
+            if {$net ne $last && "VCM" ni [list $net $last]} {
+                lappend lanes($name,$side) SHIELD
+            }
+            lappend lanes($name,$side) $role
+            set last $net
         }
-        lappend lanes($name) $role
-        set last $net
     }
 }
 foreach side {n p} {
-    set pad_x($side) [expr {$edge - [set ${side}quad_l] - 0.145}]
+    set pad_x($side) [expr {$edge - $span($side) - 0.145}]
 }
 
-# top-plate risers of the capacitor array may run up a slot only west of its tracks,
-# anywhere in a dummy slot
-set riser_lane(slice) [list 0.7 [expr {$pad_x(p) - 1.5}]]
+# top-plate risers of the capacitor array cross only the nmos half of a slot, west of its tracks,
+# and anywhere in a dummy slot
+set riser_lane(slice) [list 0.7 [expr {$pad_x(n) - 1.5}]]
 set riser_lane(dummy) [list 0.7 [expr {$edge - 0.7}]]
-set clamps [expr {[llength $order] * $pitch}]
+
+# the replica column lies west of slot 0 and the clamps east of the last slot
+set replica_x [expr {$mirror_l / 2.0 + 2.0}]
+set feed(PF) [expr {$replica_x + $mirror_l / 2.0 + 1.4}]
+set feed(NF) [expr {$feed(PF) + 1.2}]
+set strap(VSS) 1.0
+set strap(VDD) 3.0
+set replica [expr {$feed(NF) + 1.0}]
+set clamps [expr {$replica + [llength $order] * $pitch}]
 set width [expr {$clamps + 8}]
 
 # rows from the bottom
@@ -257,6 +306,13 @@ set link [expr {$y + 0.1}]
 set y [expr {$y + 0.8}]
 lassign [quad_stack nquad $roles] nquad shields(n)
 set nquad_top $y
+
+# nmos drain cascodes between a VDD rail and the NF line
+set rail(n) [expr {$y + 0.7}]
+set y [expr {$y + 1.4}]
+set ndrain [lindex [stack ndrain 1] 0]
+set bus(NF) [expr {$y + 0.4}]
+set y [expr {$y + 0.8}]
 
 # signal buses, each between two VCM shields
 set channel {LB ZB LA ZA IN}
@@ -280,6 +336,14 @@ lassign [quad_stack pquad $roles] pquad shields(p)
 lappend pwell $y
 set y [expr {$y + 2.0}]
 set pband [list $y]
+
+# pmos drain cascodes in the tail well, between a VSS rail and the PF line
+set rail(p) [expr {$y + 0.7}]
+set y [expr {$y + 1.4}]
+set pdrain [lindex [stack pdrain 1] 0]
+set bus(PF) [expr {$y + 0.4}]
+set y [expr {$y + 1.2}]
+set ptail_bottom $y
 set ptail [stack {pmirror pcascode} $fcs(tail_units)]
 lappend pband $y
 set bus(PC) [expr {$y + 0.6}]
@@ -288,11 +352,17 @@ set bus(VDD) [expr {$y + 3.4}]
 set top [expr {$y + 4.4}]
 
 # buses and the supply ties along them
-foreach net {NB NC PC PB} {
+foreach net {NB NC NF PF PC PB} {
     hwire m3 0 $clamps $bus($net) 0.8
 }
-foreach yb [concat $bus(VCM) [lmap net $channel {set bus($net)}]] {
+foreach side {n p} {
+    hwire m3 0 $clamps $rail($side) 0.8
+}
+foreach yb $bus(VCM) {
     hwire m3 0 $width $yb 0.8
+}
+foreach net $channel {
+    hwire m3 $replica $width $bus($net) 0.8
 }
 tap p 0 [expr {$bus(VSS) - 0.21}] $width [expr {$bus(VSS) + 0.21}]
 foreach layer {m1 m2 m3} {
@@ -302,21 +372,43 @@ tap n 0 [expr {$bus(VDD) - 0.21}] $width [expr {$bus(VDD) + 0.21}]
 hwire m1 0 $width $bus(VDD) 1.0
 rect nwell -0.4 [expr {[lindex $pband 0] - 0.4}] [expr {$width + 0.4}] $top
 
+# stack spans of the slot tracks, and the groups of rows between the shield lines. A lifted track
+# leaves its stack on metal2 at lift
+set lift(n) [expr {$nquad_top - 0.2}]
+set lift(p) [expr {[lindex $pwell 0] + 0.2}]
+foreach side {n p} rows [list $nquad $pquad] {
+    set far($side) [expr {$side eq "n" ? [lindex $nquad 1] - 1 : [lindex $pquad end-1] + 1}]
+    set edges [lsort -real [list $far($side) {*}$shields($side) $lift($side)]]
+    set groups($side) {}
+    foreach lo [lrange $edges 0 end-1] hi [lrange $edges 1 end] {
+        set kind output
+        foreach ym $rows role $roles {
+            if {$ym > $lo && $ym < $hi && $role eq "follower"} {
+                set kind follower
+            }
+        }
+        lappend groups($side) $lo $hi $kind
+    }
+}
+
 # slots
 foreach name $order slot [lsearch -all $order *] {
-    set x [expr {$slot * $pitch}]
+    set x [expr {$replica + $slot * $pitch}]
     set xe [expr {$x + $edge}]
     set dummy [expr {$name eq "D"}]
 
-    # supply strips, their contacts kept clear of the rows they join: vss from the bus
-    # to the nquad strip, vdd from the tails to the bus
+    # supply strips, their contacts kept clear of the rows they join: vss from the bus to the
+    # nquad strips, one of them at the slot's west edge for the last nquads of the slot before,
+    # and vdd from the tails to the bus
     via via1 [expr {$x + $pitch / 2.0}] $bus(VSS)
     via via2 [expr {$x + $pitch / 2.0}] $bus(VSS)
     set xs [expr {$x + $tail_strip}]
     tap p $xs [expr {$bus(VSS) + 0.6}] [expr {$xs + 0.42}] [expr {$link - 0.3}]
-    tap p [expr {$x + min($tail_strip, $nquad_strip)}] $link [expr {$x + max($tail_strip, $nquad_strip) + 0.42}] [expr {$link + 0.42}]
-    tap p [expr {$x + $nquad_strip}] [expr {$link + 0.72}] [expr {$x + $nquad_strip + 0.42}] $nquad_top
-    tap n $xs [lindex $pband 0] [expr {$xs + 0.42}] [expr {$bus(VDD) - 0.6}]
+    tap p [expr {$x + 0.2}] $link [expr {$x + max($tail_strip, $nquad_strip) + 0.42}] [expr {$link + 0.42}]
+    foreach strip [list 0.2 $nquad_strip] {
+        tap p [expr {$x + $strip}] [expr {$link + 0.72}] [expr {$x + $strip + 0.42}] $nquad_top
+    }
+    tap n $xs $ptail_bottom [expr {$xs + 0.42}] [expr {$bus(VDD) - 0.6}]
     vwire m1 [expr {$xs + 0.21}] $bus(VSS) [expr {$link + 0.21}] 0.34
     vwire m1 [expr {$x + $nquad_strip + 0.21}] $link [expr {$link + 1}] 0.34
     vwire m1 [expr {$xs + 0.21}] [expr {$bus(VDD) - 1}] $bus(VDD) 0.34
@@ -347,7 +439,7 @@ foreach name $order slot [lsearch -all $order *] {
             via via2 [expr {$x + $tx}] $bus($net)
         }
         foreach net {PB PC} tx [list $mirror_x $cascode_x] {
-            vwire m2 [expr {$x + $tx}] [expr {[lindex $pband 0] + 0.15}] [expr {$bus($net) + 0.2}]
+            vwire m2 [expr {$x + $tx}] [expr {$ptail_bottom + 0.15}] [expr {$bus($net) + 0.2}]
             via via2 [expr {$x + $tx}] $bus($net)
         }
     }
@@ -363,7 +455,8 @@ foreach name $order slot [lsearch -all $order *] {
     # source nodes keep the schematic's names, so that benches can probe them extracted
     if {!$dummy} {
         set seen($name) [expr {[info exists seen($name)] ? $seen($name) + 1 : 0}]
-        set slice x[string tolower [string index $name 0]]_x[string index $name 1][string index abc $seen($name)]
+        set letter [string index abcdefghijklmnopqrstuvwxyz $seen($name)]
+        set slice x[string tolower [string index $name 0]]_x[string index $name 1]$letter
         set sn [expr {([lindex $ntail 0] + [lindex $nquad end-1]) / 2.0}]
         set sp [expr {([lindex $pwell 0] + [lindex $pwell 1]) / 2.0}]
         foreach node {sn sp} {
@@ -374,14 +467,26 @@ foreach name $order slot [lsearch -all $order *] {
 
     # quads: a dummy at each end, followers among the outputs
     foreach side {n p} rows [list $nquad $pquad] {
-        set xq [expr {$xe - [set ${side}quad_l] / 2.0}]
+        set xq [expr {$xe - [dict get $dev(${side}quad) x1]}]
         if {!$dummy} {
+            set nets $slice_nets($name,$side)
             set tracks {}
             set track {}
-            foreach role $lanes($name) lane [lsearch -all $lanes($name) *] {
-                set tx [expr {$x + $pad_x($side) + $lane * $lane_pitch}]
-                lappend tracks [dict get $slice_nets($name) $role] $tx
+            foreach role $lanes($name,$side) lane [lsearch -all $lanes($name,$side) *] {
+                set tx [expr {$x + $pad_x($side) + $lane * $lane_pitch - ($role eq "OUT" ? $out_offset : 0)}]
+                lappend tracks $role [dict get $nets $role] $tx
                 dict set track $role $tx
+            }
+
+            # a signal track that would cross the gates of another signal is lifted to metal3
+            # over a metal2 shield on VCM
+            set lifted {}
+            foreach role {A OUTB B} crossed {B B A} {
+                set net [dict get $nets $role]
+                set gate [dict get $nets $crossed]
+                if {$net in $channel && $gate in $channel && $net ne $gate} {
+                    lappend lifted $role
+                }
             }
         }
         foreach ym $rows role $roles {
@@ -399,11 +504,11 @@ foreach name $order slot [lsearch -all $order *] {
             }
             if {$role eq "output"} {
                 via via1 [dict get $track OUT] $ym
-                via via1 [dict get $track B] $yg
+                drop [dict get $track B] $yg [expr {"B" in $lifted}]
             } else {
                 hwire m1 $w0 [dict get $track OUTB] $ym
-                via via1 [dict get $track OUTB] $ym
-                via via1 [dict get $track A] $yg
+                drop [dict get $track OUTB] $ym [expr {"OUTB" in $lifted}]
+                drop [dict get $track A] $yg [expr {"A" in $lifted}]
             }
             hwire m1 $e0 [expr {$xe + 0.9}] $ym
         }
@@ -415,28 +520,121 @@ foreach name $order slot [lsearch -all $order *] {
         set strip [set ${side}quad_strip]
         foreach ys $shields($side) {
             shield [expr {$x + $strip + 0.6}] [expr {$xe + 0.45}] $ys
-            foreach {net tx} $tracks {
+            foreach {role net tx} $tracks {
                 if {$net eq "VCM"} {
                     via via1 $tx $ys
                 }
             }
         }
 
-        # slot tracks to the channel, VCM tracks to every VCM line
-        set far [expr {$side eq "n" ? [lindex $nquad 1] - 1 : [lindex $pquad end-1] + 1}]
-        foreach {net tx} $tracks {
+        # slot tracks to the channel, VCM tracks to every VCM line. A lifted track's shield covers
+        # the groups of rows that it does not serve, tied to the shield lines at both ends
+        foreach {role net tx} $tracks {
+            if {$net in {DN DP}} {
+                continue
+            }
             set stops $bus($net)
             set near [expr {$side eq "n" ? [tcl::mathfunc::max {*}$stops] + 0.2 : [tcl::mathfunc::min {*}$stops] - 0.2}]
-            vwire m2 $tx $far $near
+            if {$role in $lifted} {
+                vwire m3 $tx $far($side) $lift($side)
+                via via2 $tx $lift($side)
+                vwire m2 $tx $lift($side) $near
+                set covered [expr {$role eq "B" ? "follower" : "output"}]
+                foreach {lo hi kind} $groups($side) {
+                    if {$kind ne $covered} {
+                        continue
+                    }
+                    set ends {}
+                    foreach end [list $lo $hi] {
+                        if {$end == $lift($side)} {
+                            set end [expr {$end + ($side eq "n" ? -0.4 : 0.4)}]
+                        } elseif {$end != $far($side)} {
+                            via via1 $tx $end
+                        }
+                        lappend ends $end
+                    }
+                    vwire m2 $tx {*}$ends 0.6
+                }
+            } else {
+                vwire m2 $tx $far($side) $near
+            }
+            # metal3 copies of the VCM tracks part the lifted tracks from each other
+            if {$net eq "VCM" && $lifted ne ""} {
+                vwire m3 $tx $far($side) $lift($side)
+                foreach end [list $far($side) $lift($side)] {
+                    via via2 $tx $end
+                }
+            }
             foreach yb $stops {
                 via via2 $tx $yb
             }
+        }
+
+        # follower drains of FCS1 to the slice's own cascode east of its tracks, with its drain on
+        # the rail and its gate on the NF or PF line
+        if {[dict get $nets OUTB] in {DN DP}} {
+            set ym [set ${side}drain]
+            set tx [dict get $track OUTB]
+            set xc [expr {$x + $pad_x($side) + [llength $lanes($name,$side)] * $lane_pitch + 1.0}]
+            place ${side}drain $xc $ym
+            lassign [pads ${side}drain $xc $ym] w0 w1 e0 e1 yg
+            vwire m2 $tx [expr {[lindex $rows 1] - 1}] $ym
+            via via1 $tx $ym
+            hwire m1 $tx $w1 $ym
+            set xd [expr {($e0 + $e1) / 2.0}]
+            via via1 $xd $ym
+            vwire m2 $xd $rail($side) $ym
+            via via2 $xd $rail($side)
+            set gate_line $bus([string toupper $side]F)
+            via via1 $xc $yg
+            vwire m2 $xc $yg $gate_line
+            via via2 $xc $gate_line
         }
     }
 }
 
 # drawn n-well of one pmos quad, the figure for fcs(well_um2)
 puts "pmos quad well [format %.0f [expr {($edge + 1.38 - $pquad_strip) * ([lindex $pwell 1] - [lindex $pwell 0] + 0.36)}]] um2"
+
+# replica: a unit source into NF and a unit sink from PF, each with two diodes to VCM in the row
+# of the cascodes that it biases, and the straps from the supply buses to the cascode rails
+tap p 0.2 [expr {$bus(VSS) + 0.6}] 0.62 $bus(NF)
+vwire m1 0.41 $bus(VSS) [expr {$bus(VSS) + 1}] 0.34
+tap n 0.2 $ptail_bottom 0.62 [expr {$bus(VDD) - 0.6}]
+vwire m1 0.41 [expr {$bus(VDD) - 1}] $bus(VDD) 0.34
+vwire m2 $strap(VSS) $bus(VSS) $rail(p)
+via via2 $strap(VSS) $rail(p)
+via via1 $strap(VDD) $bus(VDD)
+vwire m2 $strap(VDD) $rail(n) $bus(VDD)
+via via2 $strap(VDD) $rail(n)
+foreach {kind ym bias gate} [list nmirror [lindex $ntail 0] PF NB pmirror [lindex $ptail 0] NF PB] {
+    place $kind $replica_x $ym
+    lassign [pads $kind $replica_x $ym] - w1 e0 - yg
+    hwire m1 0.2 $w1 $ym
+    hwire m1 $e0 $feed($bias) $ym
+    via via1 $feed($bias) $ym
+    vwire m2 $feed($bias) $bus($bias) $ym
+    via via2 $feed($bias) $bus($bias)
+    via via1 $replica_x $yg
+    vwire m2 $replica_x $bus($gate) $yg
+    via via2 $replica_x $bus($gate)
+}
+foreach side {n p} vcm [list [lindex $bus(VCM) 0] [lindex $bus(VCM) end]] {
+    set ym [set ${side}drain]
+    set line $bus([string toupper $side]F)
+    foreach xd {6.0 9.0} {
+        place ${side}drain $xd $ym
+        lassign [pads ${side}drain $xd $ym] w0 w1 e0 e1 yg
+        rect m1 [expr {$xd + 0.3}] $ym $e1 [expr {$yg + 0.115}]
+        via via1 $xd $yg
+        vwire m2 $xd $yg $line
+        via via2 $xd $line
+        set xv [expr {($w0 + $w1) / 2.0}]
+        via via1 $xv $ym
+        vwire m2 $xv $ym $vcm
+        via via2 $xv $vcm
+    }
+}
 
 # clamps: X tracks to the west, VCM to the east, gates between, a substrate tie for the last nquads
 tap p [expr {$clamps + 0.2}] [expr {$bus(VSS) + 0.6}] [expr {$clamps + 0.62}] $nquad_top
@@ -564,8 +762,8 @@ foreach gap [lsort -integer [array names low]] {
     set best {}
     foreach name $order slot [lsearch -all $order *] {
         lassign $riser_lane([expr {$name eq "D" ? "dummy" : "slice"}]) a b
-        set a [expr {max($slot * $pitch + $a, $floor)}]
-        set b [expr {$slot * $pitch + $b}]
+        set a [expr {max($replica + $slot * $pitch + $a, $floor)}]
+        set b [expr {$replica + $slot * $pitch + $b}]
         if {$a > $b} {
             continue
         }
@@ -583,11 +781,14 @@ foreach gap [lsort -integer [array names low]] {
     }
     set last [list $gap $best $node [expr {max($xg, $best) + 0.8}]]
 
+    # a jog shorter than two via4 pads stays on metal5, so that the pads do not crowd each other
     vwire m5 $xg [expr {$low($gap) - 0.8}] $jog 1.6
-    if {$best != $xg} {
+    if {abs($best - $xg) >= 3.2} {
         via via4 $xg $jog
         hwire m4 [expr {min($xg, $best)}] [expr {max($xg, $best)}] $jog 0.8
         via via4 $best $jog
+    } elseif {$best != $xg} {
+        hwire m5 [expr {min($xg, $best) - 0.8}] [expr {max($xg, $best) + 0.8}] $jog 1.6
     }
     vwire m5 $best $jog [expr {$bus($node) - 1.5}] 1.6
     via via4 $best [expr {$bus($node) - 1.5}]
@@ -602,7 +803,7 @@ rect m3 [expr {$px / 2.0 - $cap_w / 2.0 - 0.3}] [expr {$cap_bottom + ($py - $cap
 set bus(CLAMP) [expr {[lindex $nclamp 0] - 0.8}]
 set bus(CLAMPB) [expr {[lindex $pclamp end] + 0.8}]
 foreach {net layer} {IN m3 ZB m3 VCM m3 NB m3 NC m3 PB m3 PC m3 CLAMP m2 CLAMPB m2 VDD m1 VSS m1} {
-    set x [expr {$layer eq "m2" ? $clamp_x : 0.4}]
+    set x [expr {$layer eq "m2" ? $clamp_x : ($net in $channel ? $replica + 0.4 : 0.4)}]
     set yb [lindex $bus($net) 0]
     box values [grid $x]um [grid $yb]um [grid $x]um [grid $yb]um
     label $net c $layer

@@ -20,4 +20,4 @@ set fcs(cascode) {5 4}
 set fcs(tail_units) 2
 
 # drawn n-well of the pmos quads, um2, carried on SP as 120 aF/um2 until extraction
-set fcs(well_um2) 643
+set fcs(well_um2) 1004
