@@ -4,5 +4,5 @@
 set core_caps(names) {c1a c2a c1b c2b}
 set core_caps(c1a) {node LA units 32 w 20 l 17.95}
 set core_caps(c2a) {node ZA units 82 w 20 l 17.98}
-set core_caps(c1b) {node LB units 14 w 20 l 17.47}
-set core_caps(c2b) {node ZB units 33 w 20 l 18.29}
+set core_caps(c1b) {node LB units 14 w 20 l 17.3}
+set core_caps(c2b) {node ZB units 33 w 20 l 18.47}

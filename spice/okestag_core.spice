@@ -136,56 +136,56 @@ xc2a80 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.98
 xc2a81 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.98
 xc2a82 ZA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.98
 
-* c1b, 14 units of 20 x 17.47 um
-xc1b1 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b2 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b3 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b4 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b5 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b6 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b7 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b8 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b9 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b10 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b11 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b12 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b13 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
-xc1b14 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.47
+* c1b, 14 units of 20 x 17.3 um
+xc1b1 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b2 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b3 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b4 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b5 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b6 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b7 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b8 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b9 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b10 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b11 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b12 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b13 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
+xc1b14 LB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=17.3
 
-* c2b, 33 units of 20 x 18.29 um
-xc2b1 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b2 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b3 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b4 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b5 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b6 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b7 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b8 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b9 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b10 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b11 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b12 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b13 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b14 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b15 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b16 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b17 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b18 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b19 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b20 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b21 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b22 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b23 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b24 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b25 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b26 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b27 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b28 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b29 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b30 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b31 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b32 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
-xc2b33 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.29
+* c2b, 33 units of 20 x 18.47 um
+xc2b1 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b2 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b3 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b4 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b5 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b6 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b7 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b8 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b9 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b10 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b11 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b12 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b13 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b14 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b15 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b16 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b17 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b18 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b19 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b20 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b21 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b22 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b23 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b24 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b25 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b26 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b27 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b28 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b29 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b30 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b31 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b32 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
+xc2b33 ZB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=18.47
 
 * clamps to VCM while CLAMP is high
 xka ZA VCM CLAMP CLAMPB VDD VSS okestag_clamp

@@ -1,14 +1,14 @@
 # okestag
 
-okestag is a power-gated fourth-order Butterworth band-pass filter macro for the always-on acoustic channel of a wearable chip. It is centred on 1 kHz with an 800 Hz bandwidth, draws 0.3 uW from 1.8 V, and sleeps between listening windows with its bias cut and its signal nodes held at mid-rail. It is designed on SKY130 (1.62 to 1.98 V, 0 to 70 C).
+okestag is a power-gated fourth-order Butterworth band-pass filter macro for the always-on acoustic channel of a wearable chip. It is centred on 1 kHz with an 800 Hz bandwidth, draws 0.4 uW from 1.8 V, and sleeps between listening windows with its bias cut and its signal nodes held at mid-rail. It is designed on SKY130 (1.62 to 1.98 V, 0 to 70 C).
 
-The filter is two stagger-tuned band-pass sections, each a single voltage differencing transconductance amplifier (VDTA) with two capacitors. Each VDTA is built from Arbel-Goldminz floating current sources (FCS) in weak inversion, with the follower drawn 4 units against 15 for the output device, so that the cubic term of each side's transfer cancels (k = 2 - sqrt(3)). Pole frequencies are set by gm and cap_mim_m3_1 alone, and gm follows the PTAT bias current, so f0 does not move with temperature.
+The filter is two stagger-tuned band-pass sections, each a single voltage differencing transconductance amplifier (VDTA) with two capacitors, at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform. Each VDTA is built from Arbel-Goldminz floating current sources (FCS) in weak inversion, with the follower drawn 4 units against 15 for the output device, so that the cubic term of each side's transfer cancels (k = 2 - sqrt(3)). Section A has six FCS1 slices against four FCS2 slices (gm1/gm2 = 1.5) and section B five against three (5/3). The followers of every FCS1 slice drain into cascodes to the rails, whose gates a replica on VCM sets, so the follower drains sit at VCM while their signal current stays off the VCM pin. Pole frequencies are set by gm and cap_mim_m3_1 alone, and gm follows the PTAT bias current, so f0 does not move with temperature.
 
 ```
             +---------------- okestag ---------------------------------+
  IN ------->| section A  ---->  section B  ---->  buffer  ------------> |--> OUT (2 pF)
             | VDTA A, C1A C2A   VDTA B, C1B C2B   5T OTA, unity gain    |
-            | 736 Hz, Q 1.51    1337 Hz, Q 1.51                        |
+            | 748 Hz, Q 1.84    1336 Hz, Q 1.84                        |
             |        ^                ^                ^                |
  IBIAS ---->| bias tree: cascode mirrors, 3-bit trim, filtered gates    |
  PD, TRIM ->| PD and TRIM gates, bias-ready release, clamps to VCM      |
