@@ -1,6 +1,6 @@
 # okestag datasheet
 
-okestag is a fourth-order band-pass filter macro for the always-on acoustic channel of a wearable chip, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. It passes 1 kHz with an 800 Hz bandwidth at 0 dB, draws 0.3 uW at 1.8 V, and drives the 2 pF sampling capacitor of the channel's ADC. While PD is high it draws under 1 nA and holds its signal nodes at mid-rail. A 3-bit code trims f0 in steps of about 5 %.
+okestag is a fourth-order band-pass filter macro for the always-on acoustic channel of a wearable chip, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. It passes 1 kHz with an 800 Hz bandwidth at 0 dB with a fourth-order Butterworth response, draws 0.4 uW at 1.8 V, and drives the 2 pF sampling capacitor of the channel's ADC. While PD is high it draws under 1 nA and holds its signal nodes at mid-rail. A 3-bit code trims f0 in steps of about 5 %.
 
 The macro is analog throughout. It holds no synthesised logic, so it has no RTL, no logic testbench and no OpenROAD flow. Its PD and TRIM inputs drive transmission gates and current switches directly.
 
@@ -10,14 +10,14 @@ The macro is analog throughout. It holds no synthesised logic, so it has no RTL,
             +---------------- okestag ---------------------------------+
  IN ------->| section A  ---->  section B  ---->  buffer  ------------> |--> OUT (2 pF)
             | VDTA A, C1A C2A   VDTA B, C1B C2B   5T OTA, unity gain    |
-            | 736 Hz, Q 1.51    1337 Hz, Q 1.51                        |
+            | 748 Hz, Q 1.84    1336 Hz, Q 1.84                        |
             |        ^                ^                ^                |
  IBIAS ---->| bias tree: cascode mirrors, 3-bit trim, filtered gates    |
  PD, TRIM ->| PD and TRIM gates, bias-ready release, clamps to VCM      |
             +-----------------------------------------------------------+
 ```
 
-Each section is one voltage differencing transconductance amplifier (VDTA) with two MIM capacitors. Its two transconductors are built from identical floating-current-source slices in weak inversion, three for gm1 and two for gm2, each slice drawing its followers 4 units against 15 output units so that the cubic term of its transfer cancels. Pole frequencies are set by gm and the capacitors alone, and gm follows the PTAT bias current, so f0 does not move with temperature. The sections are stagger-tuned at Q 1.51, below the 1.84 of the Butterworth transform, because the slices' floating gate capacitance takes part of each section's peak gain and the lower Q gives it back. The passband is flat-topped at 0 dB and the skirts an octave either side of f0 are 10.1 dB down, against 11.3 dB for the Butterworth response.
+Each section is one voltage differencing transconductance amplifier (VDTA) with two MIM capacitors. Its two transconductors are built from identical floating-current-source slices in weak inversion, six for gm1 and four for gm2 in section A, five and three in section B, each slice drawing its followers 4 units against 15 output units so that the cubic term of its transfer cancels. The followers of every gm1 slice drain into cascodes to the rails, whose gates are set by a replica with its sources on VCM, so the follower drains sit at VCM and the VCM pin carries no signal current of the filter. Pole frequencies are set by gm and the capacitors alone, and gm follows the PTAT bias current, so f0 does not move with temperature. The sections are stagger-tuned at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform at B/f0 = 0.8, so the skirts an octave either side of f0 are about 11.3 dB down.
 
 ## Pins
 
@@ -25,7 +25,7 @@ Each section is one voltage differencing transconductance amplifier (VDTA) with 
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| VCM | analog in | mid-rail, VDD/2, from the chip. It takes the FCS1 follower signal currents of both sections (about 1.6 % of the input's swing at 1 kHz across 50 kOhm), so its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
+| VCM | analog in | mid-rail, VDD/2, from the chip. It carries no DC current and only the signal coupled through the core's shield capacitance (about 0.1 % of the input's swing at 1 kHz across 50 kOhm). Its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
 | IBIAS | current in | PTAT reference sunk by the macro, 10 nA at 27 C, open in power-down |
 | IN | analog in | signal centred on VCM, a gate input |
 | OUT | analog out | band-pass output centred on VCM, drives the 2 pF sampling capacitor |
@@ -101,7 +101,7 @@ f0 follows IBIAS as its 0.94th power. The ac deck of the sign-off run, rerun at 
 
 ## Behavioural model
 
-model/okestag.va describes the macro by its equations for simulation in place of the transistors. It is compiled by OpenVAF (`make model`) and has the macro's ports. Each section is one VDTA of three FCS1 and two FCS2 slices of the weak-inversion law, with each side's slope factor, ratio and current, the floating capacitance of each slice between its inputs, and the low-pass and Z nodes with their capacitance and conductance. The buffer is a unity follower with its measured pole. PD acts through a continuous enable with a first-order lag for bias-ready. doc/notes/model-verilog-a.md gives the equations and parameters.
+model/okestag.va describes the macro by its equations for simulation in place of the transistors. It is compiled by OpenVAF (`make model`) and has the macro's ports. Each section is one VDTA of its own FCS1 and FCS2 slice counts (6:4 and 5:3, read from the netlist) of the weak-inversion law, with FCS1's follower currents to the rails, with each side's slope factor, ratio and current, the floating capacitance of each slice between its inputs, and the low-pass and Z nodes with their capacitance and conductance. The buffer is a unity follower with its measured pole. PD acts through a continuous enable with a first-order lag for bias-ready. doc/notes/model-verilog-a.md gives the equations and parameters.
 
 The model bench of the sign-off takes every parameter at the corner from block runs (the slice's DC sweep and AC point, the bias tree, and six AC runs of the extracted core), and compares the model's ac response with the transistors'.
 
@@ -126,7 +126,7 @@ THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.
 
 ## Drawn core
 
-okestag_core covers 1.13e5 um2 (figure okestag_core.area_um2). The slices sit in one row of thirteen slots with dummies at the centre and both ends, so that every group of slices has its centroid at the centre. The capacitor arrays lie below in a ring of dummy units. DRC is clean in Magic and in the kit's KLayout deck, and netgen matches the layout to the core's schematic (`signoff run signoff/okestag_core.toml`).
+okestag_core covers 2.13e5 um2 (figure okestag_core.area_um2, 706 x 303 um). The slices sit in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, with dummies at the centre and both ends, so that every group of slices and each section has its centroid at the centre slot. Each FCS1 slot holds its two follower cascodes, and the cascode replica sits in a column at the west end. The capacitor arrays lie below in a ring of dummy units, each unit drawn from the kit's MIM layers with metal4 only over one top-plate contact, so that Magic's deck counts no metal4 over the plate. The signal buses, slot tracks and quad rows are parted by VCM shields, which leaves under 0.03 pF between each section's input and its low-pass node and between its low-pass and Z nodes. DRC is clean in Magic and in the kit's KLayout deck, and netgen matches the layout to the core's schematic (`signoff run signoff/okestag_core.toml`).
 
 ![the drawn core](plots/core.png)
 

@@ -67,7 +67,17 @@ The core keeps each section's input, low-pass and band-pass nets apart as follow
 | tt | 1028.0 Hz | 974.8 Hz |
 | ff_hot | 1218.6 Hz | 1148.8 Hz |
 
-These come from `signoff sim signoff/okestag_core.toml core --corner C`, with `--schematic` for the first column. Extraction lowers f0 by 4.6 to 5.7 %, mostly through the node loads above (1.58 pF on LA, 2.09 pF on ZA, 1.24 pF on LB and 1.02 pF on ZB). With the core extracted, the ac bench at tt reads fa 741.4 Hz, fb 1299.6 Hz (spacing 1.753), qa 1.788 and qb 1.770. The capacitors in scripts/core_table.tcl are to be re-centred on this extraction.
+These come from `signoff sim signoff/okestag_core.toml core --corner C`, with `--schematic` for the first column. Extraction lowers f0 by 4.6 to 5.7 %, mostly through the node loads above (1.58 pF on LA, 2.09 pF on ZA, 1.24 pF on LB and 1.02 pF on ZB). With the core extracted, the ac bench at tt reads fa 741.4 Hz, fb 1299.6 Hz (spacing 1.753), qa 1.788 and qb 1.770. That table was taken with the capacitors sized on the schematic (units of 18.69, 17.59, 18.77 and 18.07 um length).
+
+The capacitors were then re-centred on this extraction in two steps, by unit length alone, so the array and its routing did not change: each section's C1 and C2 were scaled by the ratios that move its pole and Q to 748 Hz or 1336 Hz and 1.84, and section B's Q was then raised by 1 % to keep it inside 1.80 to 1.90 at ff_hot. With the present table (unit lengths 17.95, 17.98, 17.3 and 18.47 um) the ac bench reads on the extracted core:
+
+| corner | f0 | fa, qa | fb, qb | spacing | gain at f0 |
+|---|---|---|---|---|---|
+| ss_cold | 850.2 Hz | 637.7 Hz, 1.848 | 1141.8 Hz, 1.859 | 1.791 | -0.25 dB |
+| tt | 992.4 Hz | 747.1 Hz, 1.842 | 1330.1 Hz, 1.848 | 1.780 | -0.17 dB |
+| ff_hot | 1168.6 Hz | 884.6 Hz, 1.809 | 1562.9 Hz, 1.804 | 1.767 | -0.22 dB |
+
+These come from `signoff sim signoff/okestag.toml ac --corner C --samples 0`.
 
 ## Planted fault
 

@@ -23,3 +23,5 @@ Figures are from the ac bench on the extracted core, build/slice/ac_tt11, ac_ss_
 ## What did not work
 
 Four tail units with quads twice as wide (build/slice/ac_tt1) doubled gm against the same Cf/gm, but FCS1 sinks its follower signal current into VCM, and the VCM ripple rose to 3.44 % against its 2 % row. The gain fell to -0.89 dB at tt, partly from that ripple. The slice current stays at two units.
+
+The sections have since returned to Q 1.84 with the follower cascodes and the slice counts of doc/notes/butterworth-sections.md, and the drawn core no longer couples the section inputs into the low-pass nodes by wire.

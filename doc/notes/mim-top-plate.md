@@ -46,4 +46,4 @@ In each CELL.spice the capacitor between the device's two nets is the figure in 
 
 ## In the array
 
-The bottom plates of the array are one metal3 sheet on VSS. The via pads and the metal5 top-plate tracks in the column gaps lie over that sheet, outside every plate, so their capacitance to VSS is real and is extracted as such. With the units and their tracks drawn this way, the extracted load to VSS of the four nodes fell from 3.65 to 0.84 pF, and f0 of the core bench rose by 3.8 to 4.8 % (doc/notes/core-layout.md). The capacitors in scripts/core_table.tcl are still those sized against the old count, so they must be re-centred on this extraction.
+The bottom plates of the array are one metal3 sheet on VSS. The via pads and the metal5 top-plate tracks in the column gaps lie over that sheet, outside every plate, so their capacitance to VSS is real and is extracted as such. With the units and their tracks drawn this way, the extracted load to VSS of the four nodes of the 13-slot core fell from 3.65 to 0.84 pF, and f0 of the core bench rose by 3.8 to 4.8 % (doc/notes/core-layout.md). The capacitors of scripts/core_table.tcl were then re-centred on the extraction of the 21-slot core, which puts f0 at 992 Hz at tt (ac bench, core extracted).
