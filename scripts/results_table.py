@@ -30,7 +30,7 @@ def read_values(folders):
                     order.append(name)
                 corner, _, rest = row["where"].partition(" ")
                 corner = corner.rstrip(",")
-                key = corner if not rest else ("statistic" if "of 30 samples" in rest else f"{corner} mismatch")
+                key = corner if not rest else (f"{corner} statistic" if "of 30 samples" in rest else f"{corner} mismatch")
                 values[name][key].append(float(row["value"]))
     return values, order
 
@@ -80,8 +80,8 @@ def show(numbers):
 
 def spread(figures, spec):
     parts = [f"{show(figures[key])} at {key.split()[0]}" for key in figures if key.endswith("mismatch")]
-    if "statistic" in figures:
-        parts.append(f"{spec.get('statistic', '')} {show(figures['statistic'])} at tt")
+    parts += [f"{spec.get('statistic', '')} {show(figures[key])} at {key.split()[0]}"
+              for key in figures if key.endswith("statistic")]
     return "; ".join(parts)
 
 

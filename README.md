@@ -55,9 +55,11 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 
 The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.34, nP 1.99 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
-Both sections run at Q 1.51 rather than the 1.84 of the Butterworth transform, with the designed spacing. The quads' gate capacitance floats between the slice inputs and takes part of each section's peak gain, and the lower Q gives it back, so the gain at f0 is within 0.2 dB of 0 dB at every corner and the bandwidth stays at 0.8 f0. In exchange, the skirts an octave either side of f0 are 10.1 dB down (atten_low_db and atten_high_db at tt) against 11.3 dB for the Butterworth response, and they fall at 24 dB per octave further out, as before.
+Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read {PEAKA} dB and {PEAKB} dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between {GAINMIN} and {GAINMAX} dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
 
-f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 801 and 1171 Hz against 987 Hz, so f0 goes as IBIAS to the power 0.94. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
+The design budgets 0.35 uW for power and 2.2 % for THD. THD holds the budget ({THDMAX} % at most). Power does not: {POWER} uW at tt, against the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
+
+f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2 (core extracted), gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 
 The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, core extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside.
 
@@ -78,11 +80,13 @@ Both plots are drawn by `make plots` from the raw files of the same sign-off run
 
 ## Drawn core
 
-okestag_core is drawn by layout/okestag_core.tcl, a Magic script that places the kit's device generators and wires them. The slices sit in one row of thirteen slots, D A1 B1 A2 B2 B1 D A1 B2 A2 A1 B1 D, where A1 and B1 are the FCS1 slices of each section, A2 and B2 the FCS2 slices and D a dummy, so that every group has its centroid at the centre slot. The script stops unless that holds. Each slice draws its 4 followers among its 15 output units in a common-centroid pattern, with a dummy at each end of every quad row, and the unit tails of each polarity lie in the same slot order. The four capacitor arrays are unit cap_mim_m3_1 devices in one block below the slices, C1 of each section between the halves of its C2, inside a ring of dummy units tied to VSS. Every port is labelled on metal in the top cell.
+okestag_core is drawn by layout/okestag_core.tcl, a Magic script that places the kit's device generators and wires them, and draws the MIM units from the kit's layers. The slices sit in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, where A1 and B1 are the FCS1 slices of each section, A2 and B2 the FCS2 slices and D a dummy, so that every group and each section has its centroid at the centre slot. The script stops unless that holds. Each slice draws its 4 followers among its 15 output units in a common-centroid pattern, with a dummy at each end of every quad row, and the unit tails of each polarity lie in the same slot order. Each FCS1 slot also holds its two follower cascodes, and the cascode replica sits at the west end of the row. The four capacitor arrays are unit cap_mim_m3_1 devices in one block below the slices, C1 of each section between the halves of its C2, inside a ring of dummy units tied to VSS. Every port is labelled on metal in the top cell.
 
 ![the drawn core](doc/plots/core.png)
 
-`signoff run signoff/okestag_core.toml` checks the core alone: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and f0 of the core with the bias tree's schematic on the extracted netlist at every corner (987 Hz at tt, 846 Hz at ss_cold, 1165 Hz at ff_hot). Its planted fault, tests/faults/well_to_vdd.patch, ties one slice's PMOS quad well to VDD in the script, and LVS catches it. Note that Magic counts the metal4 to metal3 overlap under each MIM top plate as capacitance to VSS, about 35 fF for each 20 x 20 um unit, which the device model probably counts already. The capacitors are sized against Magic's netlist as it stands. doc/notes/core-layout.md gives the extracted loads and what each costs.
+Two things in the drawing keep the extracted core honest. Each MIM unit carries metal4 only over one top-plate contact. Magic's sky130A deck counts metal4 over a MIM plate as capacitance between the plates, which in silicon the top plate screens off and the device model already covers, so a unit from the kit's generator extracts 35.8 fF (4.4 %) too much and this unit 0.2 fF (doc/notes/mim-top-plate.md gives the one-unit runs). The capacitors are therefore centred on the capacitance that silicon will have. The signal buses, slot tracks and quad rows are parted by VCM shields, so each section's input couples 8 to 11 fF into its low-pass node and each low-pass node 16 to 22 fF into its Z node, against 127 to 153 fF in the 13-slot core (doc/notes/core-layout.md).
+
+`signoff run signoff/okestag_core.toml` checks the core alone: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen (1367 devices), and f0 of the core with the bias tree's schematic on the extracted netlist at every corner. Its planted fault, tests/faults/well_to_vdd.patch, ties one slice's PMOS quad well to VDD in the script, and LVS catches it. The core covers 2.13e5 um2.
 
 ## Using it
 
