@@ -68,6 +68,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/okestag.tom
 Second review
 -------------
 
+The figures of this table and the one above come from the sign-off run of the 13-slot core with its sections at Q 1.51, before the third review. The third table gives the present design's figures.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 24 8 30 32
@@ -133,3 +135,47 @@ Second review
      - No sizing moves the slope factors far: pfet_01v8_lvt reads n 2.00 to 2.01 from 0.42 to 1.26 um of width, and nfet_01v8_lvt at most 1.41. Three slices were tried: NMOS 2/15 um units gave 2.02 % at tt, 0.5/15 um with Q 1.51 gave 1.87 %, and 0.42/20 um gave 1.74 % but raised the gain spread at ss_cold.
      - Stretch row thd_stretch, at most 1 %: 1.63 to 2.05 %, printed as missed. The specification's 3 % row holds.
 
+Third review
+------------
+
+The signed-off macro was then read as a chip team would at its design review: the clean clone's sign-off run, the extracted core netlist, the sections' fits, the plots, the layout script, and one MIM unit extracted alone. Its findings G1 to G3, G8 and G9 are below. G4 to G7 concern the drawn bias tree, buffer and heart band, which are not built yet. Case P was found while the repairs were simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - G1
+     - The sections ran at Q 1.51 instead of the 1.84 of the Butterworth transform, which hid part of the peak-gain loss and left the skirts 10.1 dB down an octave from f0 against 11.3 dB. The drawn core coupled each section's input into its low-pass node by wire (IN to LA 0.127 pF, ZA to LB 0.131 pF).
+     - major
+     - Both sections at Q 1.84 with fb/fa = 1.785. The signal buses, slot tracks and quad rows of the core are parted by VCM shields, and no top-plate track crosses another node's capacitor.
+     - Rows q_section_a, q_section_b, section_spacing, skirt_low and skirt_high (ac bench, extracted): Q 1.84 and 1.85 at tt, 1.80 to 1.86 over the corners, fb/fa 1.767 to 1.790, skirts 11.34 to 11.52 dB down. The extracted couplings are IN to LA 7.7 fF, ZA to LB 10.9 fF, LA to ZA 22.3 fF and ZB to LB 15.9 fF (doc/notes/core-layout.md).
+   * - G2
+     - The core's capacitors were sized against 35.8 fF a unit that Magic's deck counts between metal4 and the MIM bottom plate, which the device model already covers, so f0 in silicon would run 4.5 % above the sign-off figure.
+     - major
+     - Each MIM unit is drawn from the kit's layers with metal4 only over one top-plate contact, which leaves 0.2 fF a unit. The capacitors were re-centred on the extracted core.
+     - The one-unit extraction in doc/notes/mim-top-plate.md: 35.84 fF before, 0.198 fF after. Row f0 (extracted): 992.4 Hz at tt, 850.2 Hz at ss_cold and 1168.6 Hz at ff_hot, and f0_extremes 841 to 1185 Hz over 30 samples at ss_cold and ff_hot.
+   * - G3
+     - Thin margins where no row looked: quad_vds 0.156 V at ff_hot, bias_ready 0.91 ms at ss_cold, and the gain spread 0.242 dB at ss_cold where its row judged only tt.
+     - minor
+     - Each PMOS quad unit is two 0.42/14 um devices in series, denser than one 0.42/20 um unit. The bias-ready ramps are MOS capacitors, which do not follow the MIM corner. gain_f0_sigma is judged at every corner, and section A has twice the slices.
+     - Rows quad_vds 0.167 V at ff_hot, source_headroom 0.304 V at ss_cold, which leaves 1 % in hand (doc/notes/pmos-quad-length.md), bias_ready 0.839 ms at ss_cold and 0.476 ms at ff_hot (bias bench loaded with the core's 37 units a polarity) and gain_f0_sigma 0.190, 0.205 and 0.170 dB at tt, ss_cold and ff_hot.
+   * - G8
+     - Q 1.84 with 0 dB at f0 needs the section peaks to multiply to 2.17, and gm1 was bound by VCM, which took FCS1's follower signal current.
+     - major
+     - Each FCS1 follower drains into a cascode to its rail whose gate is set by a replica on VCM, so the follower drains stay at VCM and VCM carries no signal current. Section A has six FCS1 and four FCS2 slices (1.5), section B five and three (5/3).
+     - Rows vcm_ripple 0.08 to 0.13 % of the input, against 1.43 to 1.60 % before, and gain_f0 -0.18, -0.25 and -0.22 dB at tt, ss_cold and ff_hot. The section peaks read 3.00 and 3.57 dB at tt on the extracted core, against 3.52 and 4.44 dB for gm1/gm2 (doc/notes/butterworth-sections.md).
+   * - G9
+     - The budgets contradicted each other: Q and spacing budgets that allowed a skirt miss, and THD and power budgets below the reviewed figures.
+     - minor
+     - Q 1.80 to 1.90, fb/fa within 2 % of 1.785 and the skirts on their own rows. THD is budgeted at 2.2 % and power at 0.35 uW.
+     - Rows thd 1.52 to 1.67 % and power 0.403 uW at tt. The power budget is passed, because the core has 18 slices of 5 nA against 10, which section A's gain spread needs. The limit is 1.1 uW.
+   * - P
+     - With 18 slices each mirror gate line carries 37 units, and the PB line was still slewing when bias-ready opened the bypass. PB stayed 4.7 mV above its diode behind the pseudo-resistor, the PMOS tails ran 12 % low, and the tone bench read the gain at f0 about 1 dB above the AC figure.
+     - major
+     - The bias bench carries the core's load. A wake boost, ended by a comparator with hysteresis, sinks extra current from PBD while NB comes up, and a second diode pair joins PBD until bias-ready. The bias-ready ramps are 8/5 um MOS capacitors.
+     - Rows function and gain_f0: the tone bench reads -0.26, -0.28 and -0.35 dB against -0.18, -0.25 and -0.22 dB from the AC analysis at tt, ss_cold and ff_hot. doc/notes/bias-line-settling.md gives the figures. PB is still 1.5 mV off its diode at ff_hot when the bypass opens.

@@ -25,39 +25,44 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| f0 | at least 800, at most 1250 | Hz | 987.2 | 846.4 | 1165 |  | core extracted | met |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 973.7 to 1003 at tt | core extracted | met |
-| f0_stretch | at least 900, at most 1100 | Hz | 987.2 | 846.4 | 1165 |  | core extracted | missed (stretch) |
-| bandwidth | at least 600, at most 1050 | Hz | 794.8 | 688.2 | 928 |  | core extracted | met |
-| noise | at most 200 | uV rms | 72.49 | 67.14 | 81.37 |  | core extracted | met |
-| thd | at most 3 | % | 1.87 | 2.049 | 1.628 |  | core extracted | met |
-| wake | at most 5 | ms | 2.026 | 2.363 | 1.717 |  | core extracted | met |
-| function_typical | at least -1.5, at most 1.5 | dB | 0.1209 |  |  |  | core extracted | met |
-| function | at least -3, at most 3 | dB | 0.1209 | 0.08402 | -0.04347 |  | core extracted | met |
-| power | at most 1.1 | uW | 0.3049 |  |  |  | core extracted | met |
-| pd_current | at most 10 | nA |  |  | 0.3555 |  | core extracted | met |
-| buffer_stability | at least 60 | deg | 86.27 | 86.7 | 85.81 |  | core extracted | met |
-| model_f0 | at most 5 | % | 0.09725 | 0.09688 | 0.3185 |  | model | met |
-| quad_vds | at least 0.15 | V | 0.3424 | 0.4305 | 0.1556 |  | core extracted | met |
-| source_headroom | at least 0.3 | V | 0.4967 | 0.3111 | 0.6263 |  | core extracted | met |
-| vcm_ripple | at most 2 | % | 1.538 | 1.432 | 1.596 |  | core extracted | met |
-| fcs_ratio | at most 2 | % | 0 | 0 | 0 |  | schematic | met |
-| bias_polarity | at least 0.98, at most 1.02 |  | 0.9982 | 0.9992 | 0.9965 |  | schematic | met |
-| bias_ready | at least 0.15, at most 1 | ms | 0.6994 | 0.9061 | 0.5049 |  | schematic | met |
-| bias_lag | at most 0.05 | ms | 0.01959 | 0.004569 | 0.002492 |  | schematic | met |
+| f0 | at least 800, at most 1250 | Hz | 992.4 | 850.2 | 1169 |  | core extracted | met |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 982.7 to 1008 at tt | core extracted | met |
+| f0_stretch | at least 900, at most 1100 | Hz | 992.4 | 850.2 | 1169 |  | core extracted | missed (stretch) |
+| bandwidth | at least 600, at most 1050 | Hz | 779.3 | 676.4 | 901.7 |  | core extracted | met |
+| noise | at most 200 | uV rms | 63.06 | 59.12 | 69.67 |  | core extracted | met |
+| thd | at most 3 | % | 1.583 | 1.672 | 1.522 |  | core extracted | met |
+| wake | at most 5 | ms | 2.016 | 2.352 | 1.711 |  | core extracted | met |
+| function_typical | at least -1.5, at most 1.5 | dB | -0.2641 |  |  |  | core extracted | met |
+| function | at least -3, at most 3 | dB | -0.2641 | -0.2837 | -0.3453 |  | core extracted | met |
+| power | at most 1.1 | uW | 0.4026 |  |  |  | core extracted | met |
+| pd_current | at most 10 | nA |  |  | 0.5741 |  | core extracted | met |
+| buffer_stability | at least 60 | deg | 86.26 | 86.69 | 85.8 |  | core extracted | met |
+| model_f0 | at most 5 | % | 0.1801 | 0.2015 | 0.06161 |  | model | met |
+| quad_vds | at least 0.15 | V | 0.3517 | 0.4305 | 0.167 |  | core extracted | met |
+| source_headroom | at least 0.3 | V | 0.4967 | 0.3039 | 0.6264 |  | core extracted | met |
+| vcm_ripple | at most 2 | % | 0.1056 | 0.08226 | 0.1335 |  | core extracted | met |
+| fcs_ratio | at most 2 | % | 3.927e-09 | 2.43e-08 | 1.791e-09 |  | schematic | met |
+| bias_polarity | at least 0.98, at most 1.02 |  | 1.001 | 0.9948 | 1.006 |  | schematic | met |
+| bias_ready | at least 0.15, at most 1 | ms | 0.6524 | 0.8391 | 0.4755 |  | schematic | met |
+| bias_lag | at most 0.05 | ms | 0.01551 | 0.007054 | 0.01682 |  | schematic | met |
 | trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7803 |  | schematic | met |
 | trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | schematic | met |
-| gain_f0 | at least -0.5, at most 0.5 | dB | 0.1224 | 0.1156 | -0.04857 |  | core extracted | met |
-| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.2238 at tt | core extracted | met |
-| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007834 at tt | core extracted | met |
-| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 833.9 to 861.3 at ss_cold; 1151 to 1182 at ff_hot | core extracted | met |
-| thd_stretch | at most 1 | % | 1.87 | 2.049 | 1.628 |  | core extracted | missed (stretch) |
+| gain_f0 | at least -0.5, at most 0.5 | dB | -0.1779 | -0.2527 | -0.2227 |  | core extracted | met |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.1899 at tt; sigma 0.2054 at ss_cold; sigma 0.1702 at ff_hot | core extracted | met |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007268 at tt | core extracted | met |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 841.3 to 865.1 at ss_cold; 1158 to 1185 at ff_hot | core extracted | met |
+| q_section_a | at least 1.75, at most 1.93 |  | 1.841 | 1.848 | 1.809 |  | core extracted | met |
+| q_section_b | at least 1.75, at most 1.93 |  | 1.848 | 1.859 | 1.804 |  | core extracted | met |
+| section_spacing | at least 1.73, at most 1.84 |  | 1.78 | 1.79 | 1.767 |  | core extracted | met |
+| skirt_low | at least 11 | dB | 11.45 | 11.34 | 11.52 |  | core extracted | met |
+| skirt_high | at least 11 | dB | 11.47 | 11.36 | 11.5 |  | core extracted | met |
+| thd_stretch | at most 1 | % | 1.583 | 1.672 | 1.522 |  | core extracted | missed (stretch) |
 
-The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.34, nP 1.99 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
+The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.33, nP 2.08 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
-Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read {PEAKA} dB and {PEAKB} dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between {GAINMIN} and {GAINMAX} dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
+Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.25 and -0.18 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
 
-The design budgets 0.35 uW for power and 2.2 % for THD. THD holds the budget ({THDMAX} % at most). Power does not: {POWER} uW at tt, against the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
+The design budgets 0.35 uW for power and 2.2 % for THD. THD holds the budget (1.67 % at most). Power does not: 0.40 uW at tt, against the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
 
 f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2 (core extracted), gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 

@@ -34,7 +34,7 @@ Each section is one voltage differencing transconductance amplifier (VDTA) with 
 
 ## Power-down sequence
 
-While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. A unit source ramps a small capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, about 0.5 to 0.9 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
+While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. Because the PB line carries 37 units of the core, a wake boost sinks extra current from its diode as NB comes up, until a comparator on the PB diode sees the line near its final level, and a second diode pair joins PB's diode until bias-ready. A unit source ramps a MOS capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, 0.48 to 0.84 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
 
 ## Trim
 
@@ -93,7 +93,7 @@ The first group of columns is the macro as it will be built. Its filter core (bo
 
 f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and one trim step brings either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
 
-f0 follows IBIAS as its 0.94th power. The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 801 and 1171 Hz against 987 Hz. The spread of the chip's reference current therefore adds to the spread given here.
+f0 follows IBIAS as its 0.93rd power. The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz. The spread of the chip's reference current therefore adds to the spread given here.
 
 ![response over the corners](plots/response.png)
 
@@ -107,11 +107,11 @@ The model bench of the sign-off takes every parameter at the corner from block r
 
 | corner | f0, model | f0, transistors | f0 error | bandwidth error | gain at f0, model | gain at f0, transistors |
 |---|---|---|---|---|---|---|
-| tt | 986.2 Hz | 987.2 Hz | 0.10 % | 0.63 % | +0.27 dB | +0.12 dB |
-| ss_cold | 845.6 Hz | 846.4 Hz | 0.10 % | 0.68 % | +0.27 dB | +0.12 dB |
-| ff_hot | 1161.2 Hz | 1164.9 Hz | 0.32 % | 0.92 % | +0.09 dB | -0.05 dB |
+| tt | 994.2 Hz | 992.4 Hz | 0.18 % | 0.08 % | -0.01 dB | -0.18 dB |
+| ss_cold | 851.9 Hz | 850.2 Hz | 0.20 % | 0.05 % | -0.07 dB | -0.25 dB |
+| ff_hot | 1169.3 Hz | 1168.6 Hz | 0.06 % | 0.04 % | -0.07 dB | -0.22 dB |
 
-The row model_f0 allows 5 %. The model reads the gain at f0 about 0.15 dB high at every corner, mostly because its gm1/gm2 sits 0.7 % above the 1.5 that the running core shows.
+The row model_f0 allows 5 %. The model reads the gain at f0 about 0.17 dB high at every corner, because it holds each section's loss only through the slices' own floating capacitance and the input coupling of the extracted core, while the transistors lose a little more in each section's peak.
 
 THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.csv). Distortion is nearly all second harmonic and peaks near 100 mVpp, where the section nodes start to limit. At 30 mVpp the model gives 2.01 % at tt against 1.87 % on the transistors.
 
