@@ -85,7 +85,9 @@ build/model/okestag.osdi: model/okestag.va
 
 # sweeps on the model, outside CI; each writes doc/sweeps/*.csv and doc/plots/*.png
 thd-sweep: setup netlist layout model
+	python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 benches/model_sweep.py thd
 
 trim-sweep: setup netlist layout model
+	python3 -m pip install -q --disable-pip-version-check matplotlib
 	python3 benches/model_sweep.py trim

@@ -66,14 +66,14 @@ The design budgets 0.35 uW for power and 2.2 % for THD. THD holds the budget (1.
 
 f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2 (core extracted), gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 
-The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, core extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside.
+The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, core extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside. The tone bench's gain at f0 reads -0.31, -0.19, -0.10 and -0.55 dB there, in the order of the table.
 
-| corner | f0 (Hz) | bandwidth (Hz) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) | VCM ripple (%) | bias ready (ms) | bias lag (ms) | source/sink |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss 1.62 V 70 C, high MIM | 912.2 | 740.1 | 0.08 | 1.45 | 2.19 | 86.8 | 0.370 | 0.426 | 1.56 | 0.659 | 0.005 | 0.999 |
-| ff 1.62 V 0 C, low MIM | 1056 | 840.0 | 0.16 | 2.16 | 1.89 | 86.0 | 0.294 | 0.423 | 1.48 | 0.793 | 0.036 | 0.998 |
-| ss 1.62 V 0 C, low MIM | 1046 | 831.5 | 0.18 | 2.05 | 1.91 | 85.9 | 0.431 | 0.311 | 1.47 | 0.839 | 0.005 | 0.999 |
-| ff 1.98 V 70 C, high MIM | 942.1 | 766.1 | -0.10 | 1.61 | 2.12 | 86.7 | 0.156 | 0.626 | 1.60 | 0.567 | 0.002 | 0.997 |
+| corner | f0 (Hz) | bandwidth (Hz) | Q of A, B | least skirt (dB) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) | VCM ripple (%) | bias ready (ms) | bias lag (ms) | source/sink |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 1.62 V 70 C, high MIM | 912.3 | 724.0 | 1.85, 1.85 | 11.35 | -0.26 | 1.25 | 2.19 | 86.7 | 0.380 | 0.426 | 0.09 | 0.597 | 0.003 | 0.996 |
+| ff 1.62 V 0 C, low MIM | 1065.2 | 823.7 | 1.83, 1.83 | 11.56 | -0.09 | 1.81 | 1.88 | 86.0 | 0.303 | 0.423 | 0.12 | 0.783 | 0.036 | 1.001 |
+| ss 1.62 V 0 C, low MIM | 1056.3 | 817.1 | 1.84, 1.82 | 11.56 | -0.09 | 1.71 | 1.89 | 85.9 | 0.430 | 0.304 | 0.12 | 0.839 | 0.007 | 0.995 |
+| ff 1.98 V 70 C, high MIM | 940.5 | 746.7 | 1.82, 1.83 | 11.26 | -0.38 | 1.50 | 2.13 | 86.6 | 0.167 | 0.626 | 0.10 | 0.476 | 0.017 | 1.006 |
 
 The last run ended in SIGNOFF PASS, and signoff/pending, which CI prints, is empty.
 

@@ -59,37 +59,42 @@ The bias bench holds the unit current at 0.778 and 1.166 of mid code at every co
 
 Every row below is at mid trim code 100, before trim, with IBIAS from an ideal PTAT source of 10 nA at 27 C and VCM through 50 kOhm. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance). min and max are over the three corners, typ is tt, and the mismatch column gives the 30-sample fixed-seed runs.
 
-The first group of columns is the macro as it will be built. Its filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, and the bias tree and buffer are schematics. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches that contain the core on the core's schematic, which has no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic core runs about 9 % high in f0 and misses the f0 and bandwidth rows at ff_hot. Those misses are not judged, since the sign-off simulates the extracted core. Rows marked "as left, schematic" come from benches of one block's schematic (the fcs slice and the bias tree), which are the same in both.
+The first group of columns is the macro as it will be built. Its filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, and the bias tree and buffer are schematics. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches that contain the core on the core's schematic, which has no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic core runs about 5.6 % high in f0 with its sections' Q about 2 to 4 % high, and misses f0_extremes at ff_hot (1263 Hz), q_section_b at ss_cold (1.94) and gain_f0 at ff_hot (-0.501 dB). Those misses are not judged, since the sign-off simulates the extracted core. Rows marked "as left, schematic" come from benches of one block's schematic (the fcs slice and the bias tree), which are the same in both.
 
 | row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | at least 800, at most 1250 | Hz | 846.4 | 987.2 | 1165 |  | 914.8 | 1077 | 1284 |  |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 973.7 to 1003 at tt |  |  |  | 1062 to 1097 at tt |
-| f0_stretch | at least 900, at most 1100 | Hz | 846.4 | 987.2 | 1165 |  | 914.8 | 1077 | 1284 |  |
-| bandwidth | at least 600, at most 1050 | Hz | 688.2 | 794.8 | 928 |  | 763.9 | 893 | 1057 |  |
-| noise | at most 200 | uV rms | 67.14 | 72.49 | 81.37 |  | 68.47 | 74.3 | 83.8 |  |
-| thd | at most 3 | % | 1.628 | 1.87 | 2.049 |  | 1.649 | 1.897 | 2.074 |  |
-| wake | at most 5 | ms | 1.717 | 2.026 | 2.363 |  | 1.557 | 1.857 | 2.186 |  |
-| function_typical | at least -1.5, at most 1.5 | dB | 0.1209 | 0.1209 | 0.1209 |  | 0.2321 | 0.2321 | 0.2321 |  |
-| function | at least -3, at most 3 | dB | -0.04347 | 0.1209 | 0.1209 |  | 0.0947 | 0.2321 | 0.2321 |  |
-| power | at most 1.1 | uW | 0.3049 | 0.3049 | 0.3049 |  | 0.3049 | 0.3049 | 0.3049 |  |
-| pd_current | at most 10 | nA | 0.3555 |  | 0.3555 |  | 0.3552 |  | 0.3552 |  |
-| buffer_stability | at least 60 | deg | 85.81 | 86.27 | 86.7 |  | 85.82 | 86.27 | 86.7 |  |
-| model_f0 | at most 5 | % | 0.09688 | 0.09725 | 0.3185 |  | as left, model |  |  |  |
-| quad_vds | at least 0.15 | V | 0.1556 | 0.3424 | 0.4305 |  | 0.1556 | 0.3424 | 0.4305 |  |
-| source_headroom | at least 0.3 | V | 0.3111 | 0.4967 | 0.6263 |  | 0.3111 | 0.4967 | 0.6263 |  |
-| vcm_ripple | at most 2 | % | 1.432 | 1.538 | 1.596 |  | 1.471 | 1.565 | 1.565 |  |
-| fcs_ratio | at most 2 | % | 0 | 0 | 0 |  | as left, schematic |  |  |  |
-| bias_polarity | at least 0.98, at most 1.02 |  | 0.9965 | 0.9982 | 0.9992 |  | as left, schematic |  |  |  |
-| bias_ready | at least 0.15, at most 1 | ms | 0.5049 | 0.6994 | 0.9061 |  | as left, schematic |  |  |  |
-| bias_lag | at most 0.05 | ms | 0.002492 | 0.01959 | 0.01959 |  | as left, schematic |  |  |  |
+| f0 | at least 800, at most 1250 | Hz | 850.2 | 992.4 | 1169 |  | 892.7 | 1048 | 1242 |  |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 982.7 to 1008 at tt |  |  |  | 1029 to 1067 at tt |
+| f0_stretch | at least 900, at most 1100 | Hz | 850.2 | 992.4 | 1169 |  | 892.7 | 1048 | 1242 |  |
+| bandwidth | at least 600, at most 1050 | Hz | 676.4 | 779.3 | 901.7 |  | 733.1 | 853.6 | 1002 |  |
+| noise | at most 200 | uV rms | 59.12 | 63.06 | 69.67 |  | 61.31 | 65.97 | 73.55 |  |
+| thd | at most 3 | % | 1.522 | 1.583 | 1.672 |  | 1.471 | 1.499 | 1.592 |  |
+| wake | at most 5 | ms | 1.711 | 2.016 | 2.352 |  | 1.61 | 1.909 | 2.24 |  |
+| function_typical | at least -1.5, at most 1.5 | dB | -0.2641 | -0.2641 | -0.2641 |  | -0.4895 | -0.4895 | -0.4895 |  |
+| function | at least -3, at most 3 | dB | -0.3453 | -0.2641 | -0.2641 |  | -0.6085 | -0.4895 | -0.4893 |  |
+| power | at most 1.1 | uW | 0.4026 | 0.4026 | 0.4026 |  | 0.4026 | 0.4026 | 0.4026 |  |
+| pd_current | at most 10 | nA | 0.5741 |  | 0.5741 |  | 0.5056 |  | 0.5056 |  |
+| buffer_stability | at least 60 | deg | 85.8 | 86.26 | 86.69 |  | 85.8 | 86.26 | 86.69 |  |
+| model_f0 | at most 5 | % | 0.06161 | 0.1801 | 0.2015 |  | as left, model |  |  |  |
+| quad_vds | at least 0.15 | V | 0.167 | 0.3517 | 0.4305 |  | 0.167 | 0.3517 | 0.4305 |  |
+| source_headroom | at least 0.3 | V | 0.3039 | 0.4967 | 0.6264 |  | 0.3039 | 0.4967 | 0.6264 |  |
+| vcm_ripple | at most 2 | % | 0.08226 | 0.1056 | 0.1335 |  | 0.02171 | 0.02469 | 0.02878 |  |
+| fcs_ratio | at most 2 | % | 1.791e-09 | 3.927e-09 | 2.43e-08 |  | as left, schematic |  |  |  |
+| bias_polarity | at least 0.98, at most 1.02 |  | 0.9948 | 1.001 | 1.006 |  | as left, schematic |  |  |  |
+| bias_ready | at least 0.15, at most 1 | ms | 0.4755 | 0.6524 | 0.8391 |  | as left, schematic |  |  |  |
+| bias_lag | at most 0.05 | ms | 0.007054 | 0.01551 | 0.01682 |  | as left, schematic |  |  |  |
 | trim_low | at least 0.77, at most 0.786 |  | 0.7783 | 0.7784 | 0.7803 |  | as left, schematic |  |  |  |
 | trim_high | at least 1.155, at most 1.178 |  | 1.165 | 1.166 | 1.166 |  | as left, schematic |  |  |  |
-| gain_f0 | at least -0.5, at most 0.5 | dB | -0.04857 | 0.1224 | 0.1224 |  | 0.09288 | 0.2505 | 0.2505 |  |
-| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.2238 at tt |  |  |  | sigma 0.2078 at tt |
-| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007834 at tt |  |  |  | sigma/mean 0.008432 at tt |
-| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 833.9 to 861.3 at ss_cold; 1151 to 1182 at ff_hot |  |  |  | 901.6 to 933.8 at ss_cold; 1269 to 1305 at ff_hot |
-| thd_stretch | at most 1 | % | 1.628 | 1.87 | 2.049 |  | 1.649 | 1.897 | 2.074 |  |
+| gain_f0 | at least -0.5, at most 0.5 | dB | -0.2527 | -0.1779 | -0.1779 |  | -0.5009 | -0.4307 | -0.4307 |  |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.1899 at tt; sigma 0.2054 at ss_cold; sigma 0.1702 at ff_hot |  |  |  | sigma 0.1932 at tt; sigma 0.2082 at ss_cold; sigma 0.1756 at ff_hot |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007268 at tt |  |  |  | sigma/mean 0.008466 at tt |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 841.3 to 865.1 at ss_cold; 1158 to 1185 at ff_hot |  |  |  | 876.3 to 911.1 at ss_cold; 1223 to 1263 at ff_hot |
+| q_section_a | at least 1.75, at most 1.93 |  | 1.809 | 1.841 | 1.848 |  | 1.857 | 1.881 | 1.894 |  |
+| q_section_b | at least 1.75, at most 1.93 |  | 1.804 | 1.848 | 1.859 |  | 1.902 | 1.926 | 1.942 |  |
+| section_spacing | at least 1.73, at most 1.84 |  | 1.767 | 1.78 | 1.79 |  | 1.809 | 1.819 | 1.826 |  |
+| skirt_low | at least 11 | dB | 11.34 | 11.45 | 11.52 |  | 11.05 | 11.14 | 11.19 |  |
+| skirt_high | at least 11 | dB | 11.36 | 11.47 | 11.5 |  | 11.17 | 11.26 | 11.3 |  |
+| thd_stretch | at most 1 | % | 1.522 | 1.583 | 1.672 |  | 1.471 | 1.499 | 1.592 |  |
 
 f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and one trim step brings either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
 
