@@ -1,3 +1,4 @@
+* typed out by scripts/vdta_netlist.tcl from scripts/core_table.tcl
 .subckt okestag_vdta_a VP VN Z XP XN VCM NB NC PB PC NF PF VDD VSS
 
 * gm1, 6 slices: follower drains held at VCM by cascodes to the rails, so their signal current stays off VCM

@@ -42,16 +42,16 @@ The master current is IBIAS (14 + code)/18, and every slice current moves with i
 
 | TRIM2..0 | current factor | f0, model | f0, transistors |
 |---|---|---|---|
-| 000 | 0.778 | 767.3 Hz | 779.6 Hz |
-| 001 | 0.833 | 822.1 Hz | |
-| 010 | 0.889 | 876.7 Hz | |
-| 011 | 0.944 | 931.4 Hz | |
-| 100 | 1.000 | 986.2 Hz | 987.2 Hz |
-| 101 | 1.056 | 1040.9 Hz | |
-| 110 | 1.111 | 1095.5 Hz | |
-| 111 | 1.167 | 1150.2 Hz | 1140.8 Hz |
+| 000 | 0.778 | 773.4 Hz | 786.0 Hz |
+| 001 | 0.833 | 828.7 Hz | |
+| 010 | 0.889 | 883.4 Hz | |
+| 011 | 0.944 | 939.2 Hz | |
+| 100 | 1.000 | 994.2 Hz | 992.4 Hz |
+| 101 | 1.056 | 1049.1 Hz | |
+| 110 | 1.111 | 1104.1 Hz | |
+| 111 | 1.167 | 1159.1 Hz | 1144.6 Hz |
 
-The bias bench holds the unit current at 0.778 and 1.166 of mid code at every corner (rows trim_low and trim_high), and 2.48 nA at mid code at tt. The transistors move f0 a little less than the current, because the slope factor of the PMOS quads rises with current, so the model reads 1.6 % low at 000 and 0.8 % high at 111. These come from `make trim-sweep` (doc/sweeps/trim.csv), which also runs the transistors' ac bench at tt at codes 000 and 111. The mid-code transistor point is the sign-off run.
+The bias bench holds the unit current at 0.778 and 1.166 of mid code at every corner (rows trim_low and trim_high), and 2.48 nA at mid code at tt. The transistors move f0 a little less than the current, because the slope factor of the PMOS quads rises with current, so the model reads 1.6 % low at 000 and 1.3 % high at 111. These come from `make trim-sweep` (doc/sweeps/trim.csv), which also runs the transistors' ac bench at tt at codes 000 and 111. The mid-code transistor point is the sign-off run.
 
 ![f0 against trim code](plots/trim.png)
 
