@@ -118,14 +118,14 @@ The model bench of the sign-off takes every parameter at the corner from block r
 
 The row model_f0 allows 5 %. The model reads the gain at f0 about 0.17 dB high at every corner, because it holds each section's loss only through the slices' own floating capacitance and the input coupling of the extracted core, while the transistors lose a little more in each section's peak.
 
-THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.csv). Distortion is nearly all second harmonic and peaks near 100 mVpp, where the section nodes start to limit. At 30 mVpp the model gives 2.01 % at tt against 1.87 % on the transistors.
+THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.csv). Distortion is nearly all second harmonic and peaks near 100 mVpp, where the section nodes start to limit. At 30 mVpp the model gives 1.61 % at tt against 1.58 % on the transistors.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 mVpp | 0.71 % | 0.79 % | 0.57 % |
-| 30 mVpp | 2.01 % | 2.23 % | 1.64 % |
-| 100 mVpp | 4.26 % | 4.48 % | 3.85 % |
-| 300 mVpp | 3.48 % | 3.58 % | 3.61 % |
+| 10 mVpp | 0.57 % | 0.63 % | 0.48 % |
+| 30 mVpp | 1.61 % | 1.74 % | 1.38 % |
+| 100 mVpp | 2.96 % | 3.01 % | 2.89 % |
+| 300 mVpp | 2.22 % | 2.25 % | 2.38 % |
 
 ![THD against input amplitude](plots/thd.png)
 

@@ -59,37 +59,35 @@ The slice counts are read from okestag_vdta_a and okestag_vdta_b in $SIGNOFF_NET
 
 | corner | model f0 | transistors f0 | f0 error | bandwidth error | gain at f0, model and transistors | gain error |
 |---|---|---|---|---|---|---|
-| tt | 1047.7 Hz | 1046.7 Hz | 0.094 % | 0.21 % | +0.283 dB, +0.322 dB | -0.039 dB |
-| ss_cold | 893.5 Hz | 892.4 Hz | 0.127 % | 0.21 % | +0.252 dB, +0.264 dB | -0.012 dB |
-| ff_hot | 1239.9 Hz | 1240.5 Hz | 0.050 % | 0.35 % | +0.178 dB, +0.258 dB | -0.080 dB |
+| tt | 994.2 Hz | 992.4 Hz | 0.18 % | 0.08 % | -0.01 dB, -0.18 dB | +0.17 dB |
+| ss_cold | 851.9 Hz | 850.2 Hz | 0.20 % | 0.05 % | -0.07 dB, -0.25 dB | +0.18 dB |
+| ff_hot | 1169.3 Hz | 1168.6 Hz | 0.06 % | 0.04 % | -0.07 dB, -0.22 dB | +0.15 dB |
 
-Figures are from the model bench on the core's schematic (`signoff sim signoff/okestag.toml model --schematic`) with 3:2 slices in section A and 5:3 in B, because the drawn core does not match these slices yet. The model's wake-up time is 1.91, 2.24 and 1.61 ms, and its THD for 30 mVpp is 1.73, 1.88 and 1.48 %. The tone bench on the transistors has not been run on this circuit for comparison.
-
-On the earlier circuit, with FCS1's followers draining into VCM and the core extracted, the model read about 0.15 dB above the transistors at f0 at every corner. About 0.05 dB of that was put down to an FCS1 phase lag and an L to Z coupling that the model leaves out, and the rest to gm1/gm2 in the law. On the schematic of the present circuit the model reads 0.01 to 0.08 dB under the transistors, and the earlier analysis has not been repeated.
+Figures are from the model bench of `signoff run signoff/okestag.toml`, core extracted, with 6:4 slices in section A and 5:3 in B. On the core's schematic with 3:2 slices in section A the model read 0.01 to 0.08 dB under the transistors. On the extracted core it reads 0.15 to 0.18 dB above them, about what it read on the earlier circuit, so most of the difference comes with extraction: the model carries the extracted input coupling and node loads, but not the extra loss in each section's peak that the extracted core shows. That loss has not been split further.
 
 ## Sweeps
 
-The sweeps below were recorded on the earlier circuit (3:2 slices in both sections, FCS1's followers draining into VCM, core extracted) and have not been rerun since the change.
+The sweeps below were rerun on the present circuit (6:4 and 5:3 slices, follower cascodes, core extracted).
 
 `make thd-sweep` runs the model bench at tt, ss_cold and ff_hot and then a 30 ms tone at the model's f0 for eight input amplitudes. doc/sweeps/thd.csv holds the results, and doc/plots/thd.png plots them.
 
 | input | THD tt | THD ss_cold | THD ff_hot |
 |---|---|---|---|
-| 10 mVpp | 0.71 % | 0.79 % | 0.57 % |
-| 30 mVpp | 2.01 % | 2.23 % | 1.64 % |
-| 100 mVpp | 4.26 % | 4.48 % | 3.85 % |
-| 300 mVpp | 3.48 % | 3.58 % | 3.61 % |
+| 10 mVpp | 0.57 % | 0.63 % | 0.48 % |
+| 30 mVpp | 1.61 % | 1.74 % | 1.38 % |
+| 100 mVpp | 2.96 % | 3.01 % | 2.89 % |
+| 300 mVpp | 2.22 % | 2.25 % | 2.38 % |
 
-THD is nearly all HD2, in proportion to the amplitude up to 50 mVpp. It peaks near 100 mVpp, where the slices start to limit and the gain at f0 has fallen by 0.4 dB, and at 300 mVpp the gain has fallen by 3.8 dB and HD3 reaches 2 %.
+THD is nearly all HD2, in proportion to the amplitude up to 50 mVpp. It peaks near 100 mVpp, where the slices start to limit and the gain at f0 has fallen by 0.5 dB, and at 300 mVpp the gain has fallen by 4.2 dB and HD3 reaches 1 %.
 
 `make trim-sweep` runs the model bench at tt, the model's AC response at all eight trim codes, and the transistors' ac bench at codes 000 and 111. doc/sweeps/trim.csv holds the results, and doc/plots/trim.png plots them.
 
 | code | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| model f0 (Hz) | 767.3 | 822.1 | 876.7 | 931.4 | 986.2 | 1040.9 | 1095.5 | 1150.2 |
-| transistors f0 (Hz) | 779.6 | | | | 987.2 | | | 1140.8 |
+| model f0 (Hz) | 773.4 | 828.7 | 883.4 | 939.2 | 994.2 | 1049.1 | 1104.1 | 1159.1 |
+| transistors f0 (Hz) | 786.0 | | | | 992.4 | | | 1144.6 |
 
-The model follows (14 + code)/18 within 0.05 %, and so does the bias tree's unit current (within 0.17 % at every code, bias run of the same sweep). The transistors' f0 moves by 0.790 and 1.156 against 0.778 and 1.167, so the model is 1.6 % low at 000 and 0.8 % high at 111. The slice's own gm moves by 0.789 and 1.156 at those codes (slice sweeps run by hand from the sweep's own slice deck, build/model/sweeps/trim_tt/spec/model/tt/slice_trim_0 and slice_trim_7), while nP rises from 1.95 to 2.01. The slope factors rising with the current show the quads leaving weak inversion, so gm grows more slowly than the current, and the model, whose n is fitted at code 100 alone, does not show it.
+The model follows (14 + code)/18 within 0.1 %. The transistors' f0 moves by 0.792 and 1.153 against 0.778 and 1.167, so the model is 1.6 % low at 000 and 1.3 % high at 111. On the earlier circuit the slice's own gm was found to move by 0.789 and 1.156 at those codes while nP rose from 1.95 to 2.01: the quads leave weak inversion as the current grows, and the model, whose n is fitted at code 100 alone, does not show it.
 
 ## Not modelled
 
