@@ -32,6 +32,7 @@ write fcs.raw i(vb) v(a)
 dc va -0.3 0.3 5m
 let iout = vout#branch
 let ioutb = voutbn#branch + voutbp#branch
+settype current ioutb
 write fcs.raw iout ioutb
 .endc
 .end

@@ -160,12 +160,8 @@ def slice_run(folder, header, netlist, temp):
     law = measure(folder, "fcs", str(folder / "fcs.raw"), "--temp", str(temp))
     law = require(law, ("kn", "kp", "nn", "np", "ibn_na", "ibp_na", "gm_ns", "gm_fit_ns", "cf_pf"), "the slice fit")
     law["ibias_na"] = 1e9 * float(operating_point(folder / "fcs.raw", "i(vibias)")["i(vibias)"][0].real)
-    sweep = find_plot(read_raw(folder / "fcs.raw"), "v(v-sweep)", "i(iout)", path="fcs.raw").vectors
-    # the sum of the two follower drains is a let of no type, which write does not wrap in i()
-    followers = next((sweep[name] for name in ("i(ioutb)", "ioutb") if name in sweep), None)
-    if followers is None:
-        raise BenchError("fcs.raw holds no ioutb beside the slice sweep")
-    law["tails_na"] = 1e9 * tail_difference(sweep["v(v-sweep)"], sweep["i(iout)"], followers)
+    sweep = find_plot(read_raw(folder / "fcs.raw"), "v(v-sweep)", "i(iout)", "i(ioutb)", path="fcs.raw").vectors
+    law["tails_na"] = 1e9 * tail_difference(sweep["v(v-sweep)"], sweep["i(iout)"], sweep["i(ioutb)"])
     if not law["ibias_na"] > 0:
         raise BenchError(f"IBIAS of the slice run is {law['ibias_na']:g} nA")
     return law

@@ -20,7 +20,7 @@ The slice bench now sums its two follower drains in a `let` of two branch curren
 
 ### Fix
 
-The model bench reads the follower current as `i(ioutb)` or `ioutb`, whichever the sweep holds, and fails if it finds neither.
+The slice bench gives the sum the type of a current (`settype current ioutb`), so `write` stores it as `i(ioutb)` as before the follower drains were split, and the model bench reads it under that one name. A first fix that let the model bench accept either name was dropped for this one, because the raw file's names belong to the bench that writes it.
 
 ## Results
 
