@@ -9,11 +9,17 @@ def slices(fcs1, fcs2):
         tuple(f"x2{letter}" for letter in ascii_lowercase[:fcs2])
 
 
-# each VDTA with its Z and low-pass nodes and its slices
-SECTIONS = (
-    ("xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la", slices(6, 4)),
-    ("xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb", slices(5, 3)),
+# each section's VDTA with its Z and low-pass nodes
+SECTION_NODES = (
+    ("a", "xdut.xcore.xa", "xdut.xcore.za", "xdut.xcore.la"),
+    ("b", "xdut.xcore.xb", "xdut.zb", "xdut.xcore.lb"),
 )
+
+
+def sections(counts):
+    """Each VDTA with its Z and low-pass nodes and its slices, from slice counts as measure.model.slice_counts gives them."""
+    return tuple((vdta, z, lowpass, slices(counts[f"slices1{key}"], counts[f"slices2{key}"]))
+                 for key, vdta, z, lowpass in SECTION_NODES)
 SUPPLY = ("vdd",)
 MID_RAIL = ("xdut.vcm", "vcm")
 
@@ -30,7 +36,7 @@ def node_voltage(vectors, *names):
     raise MeasureError(f"operating point has no node {' or '.join(names)}")
 
 
-def slice_margins(vectors, sections=SECTIONS):
+def slice_margins(vectors, sections):
     """Least quad VDS and source headroom of each FCS slice, keyed by instance path.
 
     A slice's quads run from its sources sp and sn to the Z node, the low-pass
@@ -54,7 +60,7 @@ def slice_margins(vectors, sections=SECTIONS):
     return vds, headroom
 
 
-def margins(vectors, sections=SECTIONS):
+def margins(vectors, sections):
     """Least quad VDS and least source headroom over all FCS slices, in V."""
     vds, headroom = slice_margins(vectors, sections)
     return worst(vds, "min")[0], worst(headroom, "min")[0]
