@@ -106,8 +106,9 @@ proc pads {kind x ym} {
     }
 }
 
-# centre lines of rows of the given devices, stacked from the cursor y up
-proc stack {kinds count} {
+# centre lines of rows of the given devices, stacked from the cursor y up, each row with its role,
+# and a shield line between a follower row and a neighbour of another role
+proc quad_stack {kinds roles} {
     global dev y
     set lo 0
     set hi 0
@@ -115,19 +116,6 @@ proc stack {kinds count} {
         set lo [expr {min($lo, [dict get $dev($kind) lo])}]
         set hi [expr {max($hi, [dict get $dev($kind) hi])}]
     }
-    set rows {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend rows [expr {$y + 0.15 - $lo}]
-        set y [expr {$y + ceil(($hi - $lo + 0.3) * 20) / 20.0}]
-    }
-    return $rows
-}
-
-# quad rows from the cursor y up, and a shield line between a follower and a neighbour of another role
-proc quad_stack {kind roles} {
-    global dev y
-    set lo [dict get $dev($kind) lo]
-    set hi [dict get $dev($kind) hi]
     set rows {}
     set shields {}
     set previous {}
@@ -145,6 +133,11 @@ proc quad_stack {kind roles} {
         set previous $role
     }
     return [list $rows $shields]
+}
+
+# count rows of one role, which need no shield
+proc stack {kinds count} {
+    return [lindex [quad_stack $kinds [lrepeat $count row]] 0]
 }
 
 # shield line between quad rows: poly, li and metal1 contacted along its length
