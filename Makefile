@@ -65,15 +65,18 @@ crossings: setup netlist layout
 		grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no figures"; \
 	done; done
 
-# the drawn core, written by Magic from its Tcl script
+# drawn blocks, each written by Magic from its own Tcl script
+LAYOUTS := $(basename $(notdir $(wildcard layout/okestag*.tcl)))
 .PHONY: layout
-layout: build/layout/okestag_core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/okestag_core.gds: layout/okestag_core.tcl scripts/fcs_table.tcl scripts/core_table.tcl
+build/layout/okestag_core.gds: scripts/fcs_table.tcl scripts/core_table.tcl
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/okestag_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s $@ || { grep -i error build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
 
 # behavioural model, compiled by OpenVAF
 .PHONY: model thd-sweep trim-sweep
