@@ -20,7 +20,6 @@ per W/L than the L 10 unit, so the tail mirrors about
 T {output clamp, W 1 L 0.5
 takes the 2 pF load from 0.3 V off VCM to within 1 mV
 in 2.5 us at ss, 1.62 V, 0 C} 700 -420 0 0 0.25 0.25 {}
-T {estimated wire loads} 960 -380 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -420 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -380 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -260 -340 0 0 {name=p3 lab=OUT}
@@ -72,18 +71,3 @@ C {devices/lab_pin.sym} 620 -310 0 1 {name=l29 lab=VCM}
 C {devices/lab_pin.sym} 580 -340 0 0 {name=l30 lab=CLAMPB}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 620 -340 0 1 {name=l32 lab=VDD}
-C {devices/capa.sym} 960 -300 0 0 {name=C1 m=1 value=10f}
-C {devices/lab_pin.sym} 960 -330 0 1 {name=l33 lab=OUT}
-C {devices/lab_pin.sym} 960 -270 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 1060 -300 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 1060 -330 0 1 {name=l35 lab=INP}
-C {devices/lab_pin.sym} 1060 -270 0 1 {name=l36 lab=VSS}
-C {devices/capa.sym} 1160 -300 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 1160 -330 0 1 {name=l37 lab=mirror}
-C {devices/lab_pin.sym} 1160 -270 0 1 {name=l38 lab=VSS}
-C {devices/capa.sym} 1260 -300 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 1260 -330 0 1 {name=l39 lab=common}
-C {devices/lab_pin.sym} 1260 -270 0 1 {name=l40 lab=VSS}
-C {devices/capa.sym} 1360 -300 0 0 {name=C5 m=1 value=5f}
-C {devices/lab_pin.sym} 1360 -330 0 1 {name=l41 lab=NB}
-C {devices/lab_pin.sym} 1360 -270 0 1 {name=l42 lab=VSS}
