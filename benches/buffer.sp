@@ -1,11 +1,12 @@
 okestag buffer alone, loop gain into the sampling load
-vsupply vdd 0 {vdd}
+vsupply vdd_src 0 {vdd}
+vidd vdd_src vdd 0
 vcm vcm 0 {vcm}
 
 * tail bias: a diode of the tail's own size carrying the tail's design current at tt
-ibias vdd nb 67n
+ibias vdd_src nb 67n
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-inc vdd nc 20n
+inc vdd_src nc 20n
 xnc nc nc 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * enabled, clamp open
@@ -22,7 +23,10 @@ xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control
 set num_threads=1
-save out inn
+save out inn vidd#branch
+op
+let idd_na = vidd#branch/1e-9
+echo idd_na = $&idd_na
 ac dec 40 0.1 100meg
 
 let loop = -v(out)/v(inn)

@@ -86,10 +86,11 @@ cellname create okestag_buffer
 load okestag_buffer
 
 # pair units are half of the schematic's W 8 and load units half of its W 2, two a side for a
-# common centroid; the tail is split into W 5 units to keep its row as low as the pair's
+# common centroid. The tail is drawn as two W 10 units, because a unit under W 7 falls into another
+# model bin than the schematic's W 20 and carries 7 % less current
 device pair nfet_01v8 4 6
 device load pfet_01v8 1 16
-device tail nfet_01v8 5 3
+device tail nfet_01v8 10 3
 device switch nfet_01v8 2 1
 device nclamp nfet_01v8 1 0.5
 device pclamp pfet_01v8 1 0.5
@@ -97,8 +98,7 @@ device pclamp pfet_01v8 1 0.5
 # rows from the south: tail and switch, the pair as two cross-coupled rows, the load likewise
 set rows {
     tail p {NB VSS tail common PDB} {
-        {tail VSS VSS VSS} {tail tail NB VSS} {tail tail NB VSS} {tail tail NB VSS} {tail tail NB VSS}
-        {tail VSS VSS VSS} {switch common PDB tail}
+        {tail VSS VSS VSS} {tail tail NB VSS} {tail tail NB VSS} {tail VSS VSS VSS} {switch common PDB tail}
     }
     pair_south p {CLAMP VSS mirror common OUT VCM INN INP} {
         {pair VSS VSS VSS} {pair mirror INP common} {pair OUT INN common} {pair VSS VSS VSS}
@@ -164,7 +164,7 @@ set width [expr {$x + 1.5}]
 # supply rails with their taps, and the wells
 hwire m1 0 $width 0.6 1.2
 hwire m2 0 $width 0.6 1.2
-tap p 0 0.39 $width 0.81
+tap p 0.2 0.39 [expr {$width - 0.2}] 0.81
 hwire m1 0 $width $rail_vdd 1.2
 hwire m2 0 $width $rail_vdd 1.2
 rect nwell 0 $nwell_bottom $width $top
@@ -239,11 +239,14 @@ foreach lo [lrange $ys 0 end-1] hi [lrange $ys 1 end] {
 # port labels, in the order of the schematic
 rect m2 0 [expr {$rail_vdd - 0.6}] $width [expr {$rail_vdd + 0.6}]
 label VDD c m2
+port make 1
 rect m2 0 0 $width 1.2
 label VSS c m2
-foreach net {INP INN OUT NB NC PDB CLAMP CLAMPB VCM} {
+port make 2
+foreach net {INP INN OUT NB NC PDB CLAMP CLAMPB VCM} index {3 4 5 6 7 8 9 10 11} {
     rect m3 [expr {$width - 1.0}] [expr {$pin($net) - 0.5}] $width [expr {$pin($net) + 0.5}]
     label $net c m3
+    port make $index
     puts [format "pin %-6s m3 %.3f %.3f %.3f %.3f" $net [expr {$width - 1.0}] [expr {$pin($net) - 0.5}] $width [expr {$pin($net) + 0.5}]]
 }
 puts [format "block %.3f x %.3f um" $width $top]
