@@ -95,16 +95,15 @@ device switch nfet_01v8 2 1
 device nclamp nfet_01v8 1 0.5
 device pclamp pfet_01v8 1 0.5
 
-# rows from the south: tail and switch, the pair as two cross-coupled rows, the load likewise
+# rows from the south: the pair as two cross-coupled rows with the clamp, tail and switch beside it,
+# then the load likewise
 set rows {
-    tail p {NB VSS tail common PDB} {
-        {tail VSS VSS VSS} {tail tail NB VSS} {tail tail NB VSS} {tail VSS VSS VSS} {switch common PDB tail}
-    }
-    pair_south p {CLAMP VSS mirror common OUT VCM INN INP} {
+    pair_south p {NB VSS tail mirror PDB common OUT VCM CLAMP INN INP} {
         {pair VSS VSS VSS} {pair mirror INP common} {pair OUT INN common} {pair VSS VSS VSS}
-        {nclamp OUT CLAMP VCM}
+        {nclamp OUT CLAMP VCM} {tail VSS VSS VSS} {tail tail NB VSS} {tail tail NB VSS} {tail VSS VSS VSS}
+        {switch common PDB tail}
     }
-    pair_north p {VSS mirror common OUT INP INN} {
+    pair_north p {INP VSS mirror common INN OUT} {
         {pair VSS VSS VSS} {pair OUT INN common} {pair mirror INP common} {pair VSS VSS VSS}
     }
     load_south n {CLAMPB VDD mirror OUT VCM} {
@@ -117,8 +116,8 @@ set rows {
 }
 
 # each pin leaves on its own track in the channel named here
-set pins {NB tail PDB tail CLAMP pair_south INP pair_south INN pair_north CLAMPB load_south VCM load_south
-    OUT load_north}
+set pins {NB pair_south PDB pair_south CLAMP pair_south INP pair_north INN pair_north CLAMPB load_south
+    VCM load_south OUT load_north}
 set trunk_nets {common INP INN mirror OUT VCM}
 set track_pitch 0.8
 set x_start 1.5
