@@ -55,8 +55,8 @@ proc device {kind model w l} {
         strip [expr {$metal_top - 0.115}] head [expr {max($poly_top, $metal_top)}]]
 }
 
-# one row of devices, channel bottoms on y, from x eastwards; each device is {kind west gate east}.
-# Every terminal drops on metal1 to its net's metal2 track in the channel below the row.
+# one row of devices {kind west gate east} with their channel bottoms on y, from x eastwards. Every
+# terminal drops on metal1 to its net's metal2 track in the channel below the row.
 proc row {devices x y tracks} {
     global dev stubs
     set top $y
@@ -142,7 +142,6 @@ foreach {name well nets devices} $rows {
     set stubs {}
     lassign [row $devices $x_start [expr {$ym - $track_pitch + 0.66}] $tracks] x_end top
     set row_stubs($name) $stubs
-    set row_well($name) $well
     lappend ends $x_end
     set y [expr {$top + 0.35}]
     set strip($name) $y
@@ -176,6 +175,7 @@ foreach x0 [list 0.3 $tap_east] {
     tap p $x0 0.39 [expr {$x0 + 0.42}] [expr {$nwell_bottom - 0.6}]
     tap n $x0 [expr {$nwell_bottom + 0.6}] [expr {$x0 + 0.42}] [expr {$rail_vdd + 0.21}]
 }
+# a strip above every row but the last, whose strip is the VDD rail's own tap
 foreach {name well nets devices} $rows {
     if {$strip($name) + 0.42 < $rail_vdd - 0.6} {
         tap $well 0.3 $strip($name) [expr {$tap_east + 0.42}] [expr {$strip($name) + 0.42}]
@@ -200,7 +200,6 @@ foreach {name well nets devices} $rows {
         if {[dict exists $pins $net] && [dict get $pins $net] eq $name} {
             set x1 $width
             via via2 [expr {$width - 0.5}] $ym
-            rect m3 [expr {$width - 1.0}] [expr {$ym - 0.5}] $width [expr {$ym + 0.5}]
             set pin($net) $ym
         }
         hwire m2 $x0 $x1 $ym
@@ -217,7 +216,7 @@ foreach net $trunk_nets {
 }
 
 # NC is not used inside: its pin goes midway into the widest gap between the others
-set ys [lsort -real [lmap {key value} [concat [array get pin] x 1.2 x [expr {$rail_vdd - 0.6}]] {set value}]]
+set ys [lsort -real [list 1.2 [expr {$rail_vdd - 0.6}] {*}[lmap net [array names pin] {set pin($net)}]]]
 set best 0
 foreach lo [lrange $ys 0 end-1] hi [lrange $ys 1 end] {
     if {$hi - $lo > $best} {
@@ -225,10 +224,9 @@ foreach lo [lrange $ys 0 end-1] hi [lrange $ys 1 end] {
         set pin(NC) [grid [expr {($lo + $hi) / 2.0}]]
     }
 }
-rect m3 [expr {$width - 1.0}] [expr {$pin(NC) - 0.5}] $width [expr {$pin(NC) + 0.5}]
 
 # pins keep 3 um between centres
-set ys [lsort -real [lmap {key value} [array get pin] {set value}]]
+set ys [lsort -real [lmap net [array names pin] {set pin($net)}]]
 foreach lo [lrange $ys 0 end-1] hi [lrange $ys 1 end] {
     if {$hi - $lo < 3.0} {
         error "pins at $lo and $hi um are closer than 3 um"
