@@ -86,6 +86,6 @@ The limit is 60 degrees at every corner.
 
 The tail was first split into four 5/3 um units, which carried 62.2 nA at tt in place of the schematic's 66.6 nA. The kit's nfet_01v8 model has one bin from W = 5 to 7 um and another from 7 um up, so a 5 um unit is not simulated like the schematic's 20 um device. The tail is now two 10/3 um units in the same bin as the schematic, which carry 65.8 nA extracted.
 
-The pair's 4 um units fall into yet another bin than the schematic's 8 um devices, and no common-centroid split of W = 8 reaches 7 um. With the pair and load written as units in the schematic, the DC loop gain at tt falls from 46.8 to 45.0 dB and the unity-gain frequency from 65.0 to 64.4 kHz. The rest of the drop to 61.7 kHz comes from the wiring on OUT and the 1 % lower tail current. The phase margin hardly moves.
+The pair's 4 um units fall into yet another bin than the schematic's 8 um devices, and no common-centroid split of W = 8 reaches 7 um. With the pair and load written as units in the schematic, the DC loop gain at tt falls from 46.8 to 45.0 dB and the unity-gain frequency from 65.0 to 64.4 kHz. The rest of the drop to 61.7 kHz comes mostly from the wiring on OUT and the 1 % lower tail current. The phase margin hardly moves.
 
 The p-tap under the VSS rail first ran to both ends of the block. Its implant then reached 0.125 um past the outline, and the block's bounding box grew by as much on either side. The tap now stops 0.2 um short of the ends, and the bounding box is the outline.
