@@ -1,7 +1,7 @@
-# the kit's antenna rules on one drawn block: CELL=name magic ... scripts/antenna.tcl
+# the kit's antenna rules on one drawn block: CELL=name [FOLDER=dir] magic ... scripts/antenna.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell $env(CELL)
-set folder [file join $root build antenna $cell]
+set folder [expr {[info exists env(FOLDER)] ? $env(FOLDER) : [file join $root build antenna $cell]}]
 file mkdir $folder
 cd $folder
 
