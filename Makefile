@@ -6,12 +6,17 @@ BENCHES := ac noise tone supply stab bias fcs model
 
 all: netlist
 
-netlist: $(NETLISTS) build/core/okestag_core.spice
+netlist: $(NETLISTS) build/core/okestag_core.spice build/macro/okestag.spice
 
 # the drawn core's schematic: every subcircuit below it, without the estimated wire and well loads
 build/core/okestag_core.spice: build/xschem/okestag_fcs.spice build/xschem/okestag_clamp.spice spice/okestag_vdta.spice spice/okestag_core.spice
 	@mkdir -p build/core
 	cat $^ | sed -e '/^[cC]w/d' -e '/^\.end$$/d' > $@
+
+# the whole macro's schematic, for the drawn top
+build/macro/okestag.spice: build/core/okestag_core.spice build/xschem/okestag_bias.spice build/xschem/okestag_buffer.spice spice/okestag.spice
+	@mkdir -p build/macro
+	cat $^ | sed -e '/^\.end$$/d' > $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem
@@ -71,6 +76,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/okestag*.tcl)))
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/okestag_core.gds: scripts/fcs_table.tcl scripts/core_table.tcl
+build/layout/okestag.gds: build/layout/okestag_core.gds build/layout/okestag_bias.gds build/layout/okestag_buffer.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
