@@ -309,19 +309,20 @@ units microns
 cellname create okestag_bias
 load okestag_bias
 
-# kit devices: one cell for each size, with its diffusion bottom and gate contact measured once
+# kit devices: one cell for each size, with its diffusion bottom and gate contact measured once. A gate
+# shorter than 0.8 um has no room for a via between its pads and is contacted above them instead
 proc device {model w l} {
     global generated
     set key $model/$w/$l
     if {![info exists generated($key)]} {
         box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l guard 0 topc 1 botc 0
+        magic::gencell sky130::sky130_fd_pr__$model proto w $w l $l guard 0 topc [expr {$l >= 0.8}] botc 0
         set cell [instance list celldef proto]
         select cell proto
         delete
         load $cell
         set measure {}
-        foreach layer [list [expr {[string match n* $model] ? "ndiff" : "pdiff"}] pc] {
+        foreach layer [list [expr {[string match n* $model] ? "ndiff" : "pdiff"}] [expr {$l >= 0.8 ? "pc" : "poly"}]] {
             box values -100um -100um 100um 100um
             select area $layer
             lappend measure {*}[select bbox]
@@ -329,7 +330,8 @@ proc device {model w l} {
         }
         load okestag_bias
         lassign $measure - bottom - - - low - high
-        set generated($key) [list $cell $bottom [expr {($low + $high) / 2.0 - $bottom}]]
+        set gate [expr {$l >= 0.8 ? ($low + $high) / 2.0 : $high + 0.45}]
+        set generated($key) [list $cell $bottom [expr {$gate - $bottom}]]
     }
     return $generated($key)
 }
@@ -408,7 +410,7 @@ foreach row $row_list {
         dict incr count $net
     }
 }
-set pitch 0.7
+set pitch 0.75
 set spine {}
 foreach net [lsort [dict keys $count]] {
     if {[dict get $count $net] > 1 || $net in [concat $inputs $outputs]} {
@@ -429,18 +431,20 @@ foreach row $row_list r [lsearch -all $row_list *] {
         set track($r,$net) [expr {$y + 0.6 + $k * $pitch}]
     }
 
-    # diffusion bottoms on one line; a short gate is contacted above its pads
+    # diffusion bottoms on one line, and a tap strip along the top of each well or substrate segment,
+    # which keeps every diffusion within the 15 um of a tap that latch-up asks
     set tall 0.5
-    set short 0
+    set above 0.5
     foreach item $items {
         if {[dict exists $devices $item]} {
             lassign [dict get $devices $item] model w l
             set tall [expr {max($tall, $w)}]
-            set short [expr {$short || $l < 0.8}]
+            set above [expr {max($above, $w + ($l < 0.8 ? 0.85 : 0.45))}]
         }
     }
     set base [expr {$channel_top + 0.6}]
-    set top [expr {$base + $tall + 1.0 + ($short ? 0.9 : 0)}]
+    set strip [expr {$base + $above + 0.35}]
+    set top [expr {$strip + 0.77}]
     set band($r) [list $channel_top $top]
 
     set x $x_rows
@@ -452,16 +456,16 @@ foreach row $row_list r [lsearch -all $row_list *] {
         set x [expr {$x + $slot}]
         if {[string match tap:* $item]} {
             set net [string range $item 4 end]
-            tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$xc - 0.21}] $base [expr {$xc + 0.21}] [expr {$base + $tall}]
+            tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$xc - 0.21}] $base [expr {$xc + 0.21}] [expr {$strip + 0.42}]
             lappend stubs $xc [expr {$base + $tall / 2.0}] $net
             if {$kind eq "n" && $net ne "VSS"} {
                 error "row $r: substrate tap on $net"
             }
-            if {$kind eq "p" && $well eq ""} {
+            if {$well eq ""} {
                 set well [list $net [expr {$xc - 0.5}] [expr {$xc + 0.5}]]
-            } elseif {$kind eq "p" && [lindex $well 0] eq $net} {
+            } elseif {[lindex $well 0] eq $net} {
                 lset well 2 [expr {$xc + 0.5}]
-            } elseif {$kind eq "p"} {
+            } else {
                 error "row $r: tap on $net in the well of [lindex $well 0]"
             }
             continue
@@ -469,6 +473,10 @@ foreach row $row_list r [lsearch -all $row_list *] {
         # deep n-well under an n-well ring on VDD, whose hole is an isolated p-well on the body net. The
         # ring overlaps the deep n-well by 0.4 um outside and 1.1 um inside
         if {[string match pocket:* $item]} {
+            if {$well ne ""} {
+                lappend wells $well
+                set well {}
+            }
             lassign [dict get $devices [string range $item 7 end]] model w l west gate east body
             set cy [expr {$base + $tall / 2.0}]
             rect dnwell [expr {$xc - 3.25}] [expr {$cy - 3.25}] [expr {$xc + 3.25}] [expr {$cy + 3.25}]
@@ -484,12 +492,11 @@ foreach row $row_list r [lsearch -all $row_list *] {
             getcell $cell child 0 0 parent [grid $xc]um [grid [expr {$bottom_d - $bottom}]]um
             set yp [expr {$bottom_d + $w / 2.0}]
             foreach side {-1 1} net [list $west $east] {
-                hwire m1 [expr {$xc + $side * ($l / 2.0 + 0.145)}] [expr {$xc + $side * 0.95}] $yp 0.23
+                hwire m1 [expr {$xc + $side * ($l / 2.0 + 0.145)}] [expr {$xc + $side * 0.95}] $yp 0.32
                 lappend stubs [expr {$xc + $side * 0.95}] $yp $net
             }
-            set yg [expr {$bottom_d + $gate_y}]
-            set yc [expr {$yg + 0.9}]
-            rect poly [expr {$xc - $l / 2.0}] [expr {$yg - 0.1}] [expr {$xc + $l / 2.0}] $yc
+            set yc [expr {$bottom_d + $gate_y}]
+            rect poly [expr {$xc - $l / 2.0}] [expr {$yc - 0.55}] [expr {$xc + $l / 2.0}] $yc
             polycon $xc $yc
             lappend stubs $xc $yc $gate
             tap p [expr {$xc - 0.5}] [expr {$bottom_d - 0.82}] [expr {$xc + 1.9}] [expr {$bottom_d - 0.4}]
@@ -504,15 +511,10 @@ foreach row $row_list r [lsearch -all $row_list *] {
             continue
         }
         lassign [dict get $devices $item] model w l west gate east body
-        if {$kind eq "p" && [lindex $well 0] ne $body} {
-            error "row $r: $item with body $body outside its well"
+        if {[lindex $well 0] ne $body} {
+            error "row $r: $item with body $body outside its well or substrate segment"
         }
-        if {$kind eq "n" && $body ne "VSS"} {
-            error "row $r: $item with body $body in the substrate"
-        }
-        if {$kind eq "p"} {
-            lset well 2 [expr {$xc + $slot / 2.0}]
-        }
+        lset well 2 [expr {$xc + $slot / 2.0}]
         lassign [device $model $w $l] cell bottom gate_y
         getcell $cell child 0 0 parent [grid $xc]um [grid [expr {$base - $bottom}]]um
         set pad [expr {$l / 2.0 + 0.145}]
@@ -526,16 +528,14 @@ foreach row $row_list r [lsearch -all $row_list *] {
             if {$done && $side < 0} {
                 hwire m1 $east_pad $xp $yp 0.23
             } elseif {!$done} {
-                hwire m1 $xp $xs $yp 0.23
+                hwire m1 $xp $xs $yp 0.32
                 lappend stubs $xs $yp $net
             }
         }
         set east_pad [expr {$xc + $pad}]
         if {$l < 0.8} {
-            set yc [expr {$yg + 0.9}]
-            rect poly [expr {$xc - $l / 2.0}] [expr {$yg - 0.1}] [expr {$xc + $l / 2.0}] $yc
-            polycon $xc $yc
-            set yg $yc
+            rect poly [expr {$xc - $l / 2.0}] [expr {$yg - 0.55}] [expr {$xc + $l / 2.0}] $yg
+            polycon $xc $yg
         }
         lappend stubs $xc $yg $gate
     }
@@ -544,10 +544,13 @@ foreach row $row_list r [lsearch -all $row_list *] {
     }
     set width [expr {max($width, $x)}]
 
-    # n-wells, one for each body net of the row
+    # tap strips, and n-wells, one for each body net of the row
     foreach well $wells {
         lassign $well net x0 x1
-        rect nwell [expr {$x0 - 0.3}] [expr {$base - 0.6}] [expr {$x1 + 0.3}] [expr {$top - 0.2}]
+        tap [expr {$kind eq "p" ? "n" : "p"}] [expr {$x0 + 0.29}] $strip [expr {$x1 - 0.29}] [expr {$strip + 0.42}]
+        if {$kind eq "p"} {
+            rect nwell [expr {$x0 - 0.3}] [expr {$base - 0.6}] [expr {$x1 + 0.3}] [expr {$strip + 0.72}]
+        }
     }
 
     # stubs on metal2 down to the tracks
@@ -574,7 +577,7 @@ foreach row $row_list r [lsearch -all $row_list *] {
         set xs [lsort -real $reach($r,$net)]
         set yt $track($r,$net)
         set x0 [expr {[info exists spine_x($net)] ? $spine_x($net) : [lindex $xs 0]}]
-        hwire m3 [expr {$x0 - 0.2}] [expr {[lindex $xs end] + 0.2}] $yt
+        hwire m3 [expr {$x0 - 0.2}] [expr {[lindex $xs end] + 0.2}] $yt 0.4
         if {[info exists spine_x($net)]} {
             via via2 $spine_x($net) $yt
             lappend span($net) $yt
