@@ -157,6 +157,9 @@ unit XMFPA $p 0.42 1 XP XP PBD PBD
 unit XMFPB $p 0.42 1 PB XP XP PBD
 unit XMFPS pfet_01v8_lvt 0.42 0.35 PB CLAMPB PBD PBD
 
+# antenna diode on CLAMPB, whose two short gates see the metal3 of its pin wire across the block
+set diodes {CLAMPB {2 2}}
+
 # ramp capacitors in accumulation, each 8/5 as two 4/5 halves in a well on VSS
 foreach name {XMCRN XMCRP} gate {RN RP} {
     unit $name.1 $p 4 5 VSS $gate VSS VSS
@@ -240,7 +243,7 @@ lappend stacks [list [list n [concat tap:VSS XMIPN XMIXN XMT2AN XMT2BN XMT1AN XM
     XMWGN1 XMWGN2 XMPBR XMPBQS XMPBG3 XMPBG4 XMPBS XMPWS XMNWS tap:VSS \
     [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
 lappend stacks [list [list n [concat tap:VSS [names XMGN 1 9] tap:VSS [names XMGNB 1 9] tap:VSS]]]
-lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK.1 XMPBK.2 tap:VSS pocket:XMZNBL}]]
+lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK.1 XMPBK.2 tap:VSS diode:CLAMPB tap:VSS pocket:XMZNBL}]]
 foreach {first second} {NB {} FP NW} {
     foreach level {M C} {
         set items tap:VSS
@@ -342,7 +345,7 @@ proc item_width {item} {
         set l [lindex [dict get $devices $item] 2]
         return [expr {max($l + 1.6, 2.7)}]
     }
-    return [dict get {- 0 tap 2.0 gap 2.0 pocket 9.0} [lindex [split $item :] 0]]
+    return [dict get {- 0 tap 2.0 gap 2.0 pocket 9.0 diode 4.5} [lindex [split $item :] 0]]
 }
 
 # series nodes of exactly two terminals on neighbouring pads are joined on metal1 with no track
@@ -384,6 +387,8 @@ foreach stack $stacks {
         foreach item $items k [lsearch -all $items *] {
             if {[string match tap:* $item]} {
                 lappend nets [string range $item 4 end]
+            } elseif {[string match diode:* $item]} {
+                lappend nets [string range $item 6 end]
             } elseif {[string match pocket:* $item]} {
                 lappend nets {*}[lrange [dict get $devices [string range $item 7 end]] 3 6] VDD
             } elseif {[dict exists $devices $item]} {
@@ -501,6 +506,20 @@ foreach row $row_list r [lsearch -all $row_list *] {
             lappend stubs $xc $yc $gate
             tap p [expr {$xc - 0.5}] [expr {$bottom_d - 0.82}] [expr {$xc + 1.9}] [expr {$bottom_d - 0.4}]
             lappend stubs [expr {$xc + 1.6}] [expr {$bottom_d - 0.61}] $body
+            continue
+        }
+        # kit diode with its own p-tap ring, cathode contacted at its centre
+        if {[string match diode:* $item]} {
+            set net [string range $item 6 end]
+            lassign [dict get $diodes $net] w l
+            box values 0 0 0 0
+            magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 proto w $w l $l
+            set cell [instance list celldef proto]
+            select cell proto
+            delete
+            set cy [expr {$base + $tall / 2.0}]
+            getcell $cell child 0 0 parent [grid $xc]um [grid $cy]um
+            lappend stubs $xc $cy $net
             continue
         }
         if {$item eq "gap" && $well ne ""} {
