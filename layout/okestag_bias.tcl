@@ -157,9 +157,6 @@ unit XMFPA $p 0.42 1 XP XP PBD PBD
 unit XMFPB $p 0.42 1 PB XP XP PBD
 unit XMFPS pfet_01v8_lvt 0.42 0.35 PB CLAMPB PBD PBD
 
-# antenna diode on CLAMPB, whose two short gates see the metal3 of its pin wire across the block
-set diodes {CLAMPB {2 2}}
-
 # ramp capacitors in accumulation, each 8/5 as two 4/5 halves in a well on VSS
 foreach name {XMCRN XMCRP} gate {RN RP} {
     unit $name.1 $p 4 5 VSS $gate VSS VSS
@@ -243,7 +240,7 @@ lappend stacks [list [list n [concat tap:VSS XMIPN XMIXN XMT2AN XMT2BN XMT1AN XM
     XMWGN1 XMWGN2 XMPBR XMPBQS XMPBG3 XMPBG4 XMPBS XMPWS XMNWS tap:VSS \
     [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
 lappend stacks [list [list n [concat tap:VSS [names XMGN 1 9] tap:VSS [names XMGNB 1 9] tap:VSS]]]
-lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK.1 XMPBK.2 tap:VSS diode:CLAMPB tap:VSS pocket:XMZNBL}]]
+lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK.1 XMPBK.2 tap:VSS pocket:XMZNBL}]]
 foreach {first second} {NB {} FP NW} {
     foreach level {M C} {
         set items tap:VSS
@@ -345,7 +342,7 @@ proc item_width {item} {
         set l [lindex [dict get $devices $item] 2]
         return [expr {max($l + 1.6, 2.7)}]
     }
-    return [dict get {- 0 tap 2.0 gap 2.0 pocket 9.0 diode 4.5} [lindex [split $item :] 0]]
+    return [dict get {- 0 tap 2.0 gap 2.0 pocket 9.0} [lindex [split $item :] 0]]
 }
 
 # series nodes of exactly two terminals on neighbouring pads are joined on metal1 with no track
@@ -387,8 +384,6 @@ foreach stack $stacks {
         foreach item $items k [lsearch -all $items *] {
             if {[string match tap:* $item]} {
                 lappend nets [string range $item 4 end]
-            } elseif {[string match diode:* $item]} {
-                lappend nets [string range $item 6 end]
             } elseif {[string match pocket:* $item]} {
                 lappend nets {*}[lrange [dict get $devices [string range $item 7 end]] 3 6] VDD
             } elseif {[dict exists $devices $item]} {
@@ -406,7 +401,7 @@ foreach stack $stacks {
     }
 }
 
-# the spine west of the rows joins a net's tracks in several channels and brings the pins in
+# the spine west of the rows joins a net's tracks in several channels and brings the inputs in
 set inputs {IBIAS PD TRIM2 TRIM1 TRIM0}
 set outputs {NB NC PB PC PDB CLAMP CLAMPB}
 set count [dict create]
@@ -418,7 +413,7 @@ foreach row $row_list {
 set pitch 0.75
 set spine {}
 foreach net [lsort [dict keys $count]] {
-    if {[dict get $count $net] > 1 || $net in [concat $inputs $outputs]} {
+    if {[dict get $count $net] > 1 || $net in $inputs} {
         set spine_x($net) [expr {1.5 + [llength $spine] * $pitch}]
         lappend spine $net
     }
@@ -508,20 +503,6 @@ foreach row $row_list r [lsearch -all $row_list *] {
             lappend stubs [expr {$xc + 1.6}] [expr {$bottom_d - 0.61}] $body
             continue
         }
-        # kit diode with its own p-tap ring, cathode contacted at its centre
-        if {[string match diode:* $item]} {
-            set net [string range $item 6 end]
-            lassign [dict get $diodes $net] w l
-            box values 0 0 0 0
-            magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 proto w $w l $l
-            set cell [instance list celldef proto]
-            select cell proto
-            delete
-            set cy [expr {$base + $tall / 2.0}]
-            getcell $cell child 0 0 parent [grid $xc]um [grid $cy]um
-            lappend stubs $xc $cy $net
-            continue
-        }
         if {$item eq "gap" && $well ne ""} {
             lappend wells $well
             set well {}
@@ -587,8 +568,56 @@ foreach row $row_list r [lsearch -all $row_list *] {
     }
     set y $top
 }
-set width [expr {$width + 1.5}]
 set height [expr {$y + 0.8 + $rail}]
+
+# outputs leave on the east edge from one of their own tracks: the track runs on to a column of its
+# own east of the rows, which turns on metal2 into the row band above or below, so that no output wire
+# crosses the block. Nets with the fewest channels choose first, and each band serves one pin
+set pins {}
+foreach net $outputs {
+    set channels {}
+    foreach row $row_list r [lsearch -all $row_list *] {
+        if {$net in [lindex $row 3]} {
+            lappend channels $r
+        }
+    }
+    lappend pins [list [llength $channels] $net $channels]
+}
+proc assign {pins used} {
+    global band
+    if {$pins eq ""} {
+        return {}
+    }
+    set rest [lassign $pins pin]
+    lassign $pin - net channels
+    foreach r [lreverse $channels] {
+        foreach b [list $r [expr {$r - 1}]] {
+            set clear [expr {$b >= 0}]
+            foreach u $used {
+                if {$clear && abs([lindex $band($u) 0] - [lindex $band($b) 0]) < 4.0} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                set tail [assign $rest [concat $used $b]]
+                if {$tail ne "none"} {
+                    return [concat [list $net $r $b] $tail]
+                }
+            }
+        }
+    }
+    return none
+}
+set choice [assign [lsort -integer -index 0 $pins] {}]
+if {$choice eq "none"} {
+    error "no row bands for the output pins"
+}
+set column [expr {$width + 1.0}]
+foreach {net r b} $choice {
+    set exit($net) [list $r $column [expr {([lindex $band($b) 0] + [lindex $band($b) 1]) / 2.0}]]
+    set column [expr {$column + $pitch}]
+}
+set width [expr {$column + 1.5}]
 
 # tracks, each from the spine or its westmost stub to its eastmost stub, inner nets labelled once
 foreach row $row_list r [lsearch -all $row_list *] {
@@ -596,7 +625,19 @@ foreach row $row_list r [lsearch -all $row_list *] {
         set xs [lsort -real $reach($r,$net)]
         set yt $track($r,$net)
         set x0 [expr {[info exists spine_x($net)] ? $spine_x($net) : [lindex $xs 0]}]
-        hwire m3 [expr {$x0 - 0.2}] [expr {[lindex $xs end] + 0.2}] $yt 0.4
+        set x1 [lindex $xs end]
+        if {[info exists exit($net)] && [lindex $exit($net) 0] == $r} {
+            lassign $exit($net) - x1 yp
+            via via2 $x1 $yt
+            vwire m2 $x1 $yt $yp 0.3
+            via via2 $x1 $yp
+            hwire m3 $x1 $width $yp 0.4
+            set xp [expr {$width - 1.0}]
+            rect m3 $xp [expr {$yp - 0.5}] $width [expr {$yp + 0.5}]
+            label $net c m3
+            puts "pin $net metal3 [grid $xp] [grid [expr {$yp - 0.5}]] [grid $width] [grid [expr {$yp + 0.5}]]"
+        }
+        hwire m3 [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $yt 0.4
         if {[info exists spine_x($net)]} {
             via via2 $spine_x($net) $yt
             lappend span($net) $yt
@@ -609,7 +650,7 @@ foreach row $row_list r [lsearch -all $row_list *] {
     }
 }
 
-# pins: inputs on the west edge, outputs on the east, each in a row band clear of the tracks
+# inputs on the west edge, from the spine, in row bands near the middle of the block
 set pin_y {}
 set last -10
 foreach r [lsort -integer [array names band]] {
@@ -619,18 +660,14 @@ foreach r [lsort -integer [array names band]] {
         lappend pin_y $last
     }
 }
-set first [expr {max(0, [llength $pin_y] / 2 - 6)}]
-foreach net [concat $inputs $outputs] yp [lrange $pin_y $first [expr {$first + 11}]] {
-    if {$yp eq ""} {
-        error "no row band left for pin $net"
-    }
-    set x0 [expr {$net in $outputs ? $width - 1.0 : 0}]
-    hwire m3 [expr {$x0 + 0.5}] $spine_x($net) $yp 0.4
+set first [expr {max(0, [llength $pin_y] / 2 - 3)}]
+foreach net $inputs yp [lrange $pin_y $first [expr {$first + [llength $inputs] - 1}]] {
+    hwire m3 0.5 $spine_x($net) $yp 0.4
     via via2 $spine_x($net) $yp
     lappend span($net) $yp
-    rect m3 $x0 [expr {$yp - 0.5}] [expr {$x0 + 1.0}] [expr {$yp + 0.5}]
+    rect m3 0 [expr {$yp - 0.5}] 1.0 [expr {$yp + 0.5}]
     label $net c m3
-    puts "pin $net metal3 [grid $x0] [grid [expr {$yp - 0.5}]] [grid [expr {$x0 + 1.0}]] [grid [expr {$yp + 0.5}]]"
+    puts "pin $net metal3 0 [grid [expr {$yp - 0.5}]] 1.0 [grid [expr {$yp + 0.5}]]"
 }
 
 # supply rails on metal2 along the south and north edges, and the spine
