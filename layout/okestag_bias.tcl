@@ -76,24 +76,24 @@ unit DM $n 5 20 VSS VSS VSS VSS
 unit DC $n 5 4 VSS VSS VSS VSS
 
 # feeders and diode lines, units of 5/20 under 5/4
-proc feeder {prefix count model mirror cascode middle gate bias drain supply} {
+proc feeder {prefix count model middle gate bias drain supply} {
     for {set i 1} {$i <= $count} {incr i} {
         unit XM${prefix}M$i $model 5 20 $middle $gate $supply $supply
         unit XM${prefix}C$i $model 5 4 $drain $bias $middle $supply
     }
 }
-feeder NB 12 $n 20 4 zb NBD NC NBD VSS
-feeder NW 4 $n 20 4 znw NBD NC nbw VSS
-feeder RN 1 $n 20 4 zr NBD NC RN VSS
-feeder PB 4 $p 20 4 yb PBD PC PBD VDD
-feeder PM 4 $p 20 4 ym PM PC PM VDD
-feeder FN 12 $p 20 4 yf PM PC NBD VDD
-feeder FC 4 $p 20 4 yg PM PC NC VDD
-feeder PW 4 $p 20 4 ypw PBD PC pbw VDD
-feeder RP 1 $p 20 4 yr PBD PC RP VDD
+feeder NB 12 $n zb NBD NC NBD VSS
+feeder NW 4 $n znw NBD NC nbw VSS
+feeder RN 1 $n zr NBD NC RN VSS
+feeder PB 4 $p yb PBD PC PBD VDD
+feeder PM 4 $p ym PM PC PM VDD
+feeder FN 12 $p yf PM PC NBD VDD
+feeder FC 4 $p yg PM PC NC VDD
+feeder PW 4 $p ypw PBD PC pbw VDD
+feeder RP 1 $p yr PBD PC RP VDD
 
 # the 40/20 under 40/4 PC feeder as eight parallel units of the reference's size
-feeder FP 8 $n 20 4 xc NR IN PC VSS
+feeder FP 8 $n xc NR IN PC VSS
 
 # stacked diode lines and the slow inverters
 chain XMGN $n 0.84 10 9 NC NC VSS ncs VSS
@@ -141,13 +141,12 @@ foreach {name model w l west gate east} {
 # NB power-down pull, in a p-well of its own on NBD
 unit XMZNBL $n 0.42 0.5 NB PDX NBD NBD
 
-# detector and boost sink; the 10/1 sink as two 5/1 halves
+# detector and boost sink
 unit XMWD $n 5 20 BOOSTDET NR VSS VSS
 unit XMPBD $p 5 20 PBDET PBD VDD VDD
 unit XMPBQ $n 2.5 20 pbq NR VSS VSS
 unit XMPBQ1 $n 2.5 20 PBDET NR VSS VSS
-unit XMPBK.1 $n 5 1 pbk NBD VSS VSS
-unit XMPBK.2 $n 5 1 VSS NBD pbk VSS
+unit XMPBK $n 10 1 pbk NBD VSS VSS
 
 # pseudo-resistors in n-wells on their own nodes
 unit XMFNA $p 0.42 1 XN XN NBD NBD
@@ -157,11 +156,9 @@ unit XMFPA $p 0.42 1 XP XP PBD PBD
 unit XMFPB $p 0.42 1 PB XP XP PBD
 unit XMFPS pfet_01v8_lvt 0.42 0.35 PB CLAMPB PBD PBD
 
-# ramp capacitors in accumulation, each 8/5 as two 4/5 halves in a well on VSS
-foreach name {XMCRN XMCRP} gate {RN RP} {
-    unit $name.1 $p 4 5 VSS $gate VSS VSS
-    unit $name.2 $p 4 5 VSS $gate VSS VSS
-}
+# ramp capacitors in accumulation, in a well on VSS
+unit XMCRN $p 8 5 VSS RN VSS VSS
+unit XMCRP $p 8 5 VSS RP VSS VSS
 
 # common-centroid map of the reference and trim units, row 0 at the bottom: R reference, A and B
 # fixed trim units, a0 to b2 the switched units of each bit. Every group is point-symmetric about
@@ -209,8 +206,7 @@ foreach cells $map {
         lappend cascodes XM${set}C$i
     }
     # dummies at both ends, taps at the ends and between the groups of three and four
-    set taps {0 3 7 10}
-    foreach name {mirrors cascodes} dummy {DM DC} kind {n n} {
+    foreach name {mirrors cascodes} dummy {DM DC} {
         set items [list tap:VSS $dummy]
         foreach unit [set $name] k [lsearch -all [set $name] *] {
             if {$k in {3 7}} {
@@ -240,7 +236,7 @@ lappend stacks [list [list n [concat tap:VSS XMIPN XMIXN XMT2AN XMT2BN XMT1AN XM
     XMWGN1 XMWGN2 XMPBR XMPBQS XMPBG3 XMPBG4 XMPBS XMPWS XMNWS tap:VSS \
     [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
 lappend stacks [list [list n [concat tap:VSS [names XMGN 1 9] tap:VSS [names XMGNB 1 9] tap:VSS]]]
-lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK.1 XMPBK.2 tap:VSS pocket:XMZNBL}]]
+lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK tap:VSS pocket:XMZNBL}]]
 foreach {first second} {NB {} FP NW} {
     foreach level {M C} {
         set items tap:VSS
@@ -285,7 +281,7 @@ lappend stacks [list [list p [concat tap:VDD [names XMGP 1 4] tap:VDD [names XMV
 lappend stacks [list [list p {tap:VDD XMIPP XMIXP XMT2AP XMT2BP XMT1AP XMT1BP XMT0AP XMT0BP tap:VDD
     XMG2P XMG1P XMG0P XMSWP XMUPB XMUPC XMUPM XMSET XMCP tap:VDD XMWP XMWGP1 XMWGP2 XMPBG1 XMPBG2 tap:VDD
     gap tap:NBD XMFNA XMFNB XMFNS tap:NBD gap tap:PBD XMFPA XMFPB XMFPS tap:PBD
-    gap tap:VSS XMCRN.1 XMCRN.2 XMCRP.1 XMCRP.2 tap:VSS}]]
+    gap tap:VSS XMCRN XMCRP tap:VSS}]]
 
 # every device of the table is placed exactly once
 set placed {}
@@ -302,7 +298,6 @@ foreach stack $stacks {
 if {[llength $placed] != [dict size $devices] - 2 || [llength [lsort -unique $placed]] != [llength $placed]} {
     error "placed [llength $placed] devices of [expr {[dict size $devices] - 2}]"
 }
-
 
 drc off
 units microns
@@ -404,16 +399,16 @@ foreach stack $stacks {
 # the spine west of the rows joins a net's tracks in several channels and brings the inputs in
 set inputs {IBIAS PD TRIM2 TRIM1 TRIM0}
 set outputs {NB NC PB PC PDB CLAMP CLAMPB}
-set count [dict create]
+set channel_count [dict create]
 foreach row $row_list {
     foreach net [lindex $row 3] {
-        dict incr count $net
+        dict incr channel_count $net
     }
 }
 set pitch 0.75
 set spine {}
-foreach net [lsort [dict keys $count]] {
-    if {[dict get $count $net] > 1 || $net in $inputs} {
+foreach net [lsort [dict keys $channel_count]] {
+    if {[dict get $channel_count $net] > 1 || $net in $inputs} {
         set spine_x($net) [expr {1.5 + [llength $spine] * $pitch}]
         lappend spine $net
     }
@@ -470,6 +465,7 @@ foreach row $row_list r [lsearch -all $row_list *] {
             }
             continue
         }
+
         # deep n-well under an n-well ring on VDD, whose hole is an isolated p-well on the body net. The
         # ring overlaps the deep n-well by 0.4 um outside and 1.1 um inside
         if {[string match pocket:* $item]} {
