@@ -228,15 +228,23 @@ proc names {prefix from to} {
     return $list
 }
 
-# rows from the bottom: nmos near the VSS rail, pmos near the VDD rail. A row is its kind and items,
-# and rows in one stack share their column widths
+# rows from the bottom: the wake and ready logic in an nmos and a pmos row, its nA-driven detector,
+# ramp and gate nodes kept short at the rows' west ends; then the rest of the logic, the nmos lines,
+# the unit arrays, and the pmos lines under the VDD rail. A row is its kind and items, and rows in
+# one stack share their column widths
 set stacks {}
-lappend stacks [list [list n [concat tap:VSS XMIPN XMIXN XMT2AN XMT2BN XMT1AN XMT1BN XMT0AN XMT0BN tap:VSS \
-    XMG2N XMG2Z XMG1N XMG1Z XMG0N XMG0Z XMSWN tap:VSS XMZIN XMZNR XMZNB XMZNC XMRST XMCN tap:VSS \
-    XMWGN1 XMWGN2 XMPBR XMPBQS XMPBG3 XMPBG4 XMPBS XMPWS XMNWS tap:VSS \
-    [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
+lappend stacks [list [list n [concat tap:VSS XMWD XMWGN1 XMWGN2 tap:VSS XMPBQ1 XMPBQ XMPBQS XMPBR XMPBG4 XMPBG3 \
+    XMPBS XMPBK tap:VSS XMRNC1 XMRNM1 tap:VSS XMRST [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
+lappend stacks [list [list p [concat tap:VDD XMWGP1 XMWP XMWGP2 [names XMWB 1 4] tap:VDD XMPBD XMPBG2 XMPBG1 tap:VDD \
+    XMRPC1 XMRPM1 tap:VDD XMSET [names XMVP 1 4] tap:VDD [names XMDP 1 4] XMDP5 tap:VDD \
+    gap tap:VSS XMCRN XMCRP tap:VSS]]]
+lappend stacks [list [list n {tap:VSS XMIPN XMIXN XMT2AN XMT2BN XMT1AN XMT1BN XMT0AN XMT0BN tap:VSS
+    XMG2N XMG2Z XMG1N XMG1Z XMG0N XMG0Z XMSWN tap:VSS XMZIN XMZNR XMZNB XMZNC XMCN tap:VSS XMPWS XMNWS tap:VSS
+    pocket:XMZNBL}]]
+lappend stacks [list [list p [concat tap:VDD XMIPP XMIXP XMT2AP XMT2BP XMT1AP XMT1BP XMT0AP XMT0BP tap:VDD \
+    XMG2P XMG1P XMG0P XMSWP XMUPB XMUPC XMUPM XMCP tap:VDD [names XMGP 1 4] tap:VDD \
+    gap tap:NBD XMFNA XMFNB XMFNS tap:NBD gap tap:PBD XMFPA XMFPB XMFPS tap:PBD]]]
 lappend stacks [list [list n [concat tap:VSS [names XMGN 1 9] tap:VSS [names XMGNB 1 9] tap:VSS]]]
-lappend stacks [list [list n {tap:VSS XMRNM1 XMRNC1 tap:VSS XMWD XMPBQ XMPBQ1 tap:VSS XMPBK tap:VSS pocket:XMZNBL}]]
 foreach {first second} {NB {} FP NW} {
     foreach level {M C} {
         set items tap:VSS
@@ -256,11 +264,11 @@ foreach {first second} {NB {} FP NW} {
 foreach {mirror cascode} $array_rows {
     lappend stacks [list $mirror $cascode]
 }
-foreach groups {{PB PM FC} {FN} {PW RP}} {
+foreach groups {{PB PM FC} {FN} {PW}} {
     foreach level {M C} {
         set items tap:VDD
         foreach prefix $groups {
-            set count [expr {$prefix eq "FN" ? 12 : ($prefix eq "RP" ? 1 : 4)}]
+            set count [expr {$prefix eq "FN" ? 12 : 4}]
             foreach unit [names XM$prefix$level 1 $count] k [lsearch -all [names x 1 $count] *] {
                 if {$k > 0 && $k % 4 == 0} {
                     lappend items tap:VDD
@@ -269,19 +277,10 @@ foreach groups {{PB PM FC} {FN} {PW RP}} {
             }
             lappend items tap:VDD
         }
-        if {$groups eq {PW RP}} {
-            lappend items [expr {$level eq "M" ? "XMPBD" : "-"}] tap:VDD
-        }
         set rows($level) [list p $items]
     }
     lappend stacks [list $rows(M) $rows(C)]
 }
-lappend stacks [list [list p [concat tap:VDD [names XMGP 1 4] tap:VDD [names XMVP 1 4] tap:VDD \
-    [names XMDP 1 4] XMDP5 tap:VDD [names XMWB 1 4] tap:VDD]]]
-lappend stacks [list [list p {tap:VDD XMIPP XMIXP XMT2AP XMT2BP XMT1AP XMT1BP XMT0AP XMT0BP tap:VDD
-    XMG2P XMG1P XMG0P XMSWP XMUPB XMUPC XMUPM XMSET XMCP tap:VDD XMWP XMWGP1 XMWGP2 XMPBG1 XMPBG2 tap:VDD
-    gap tap:NBD XMFNA XMFNB XMFNS tap:NBD gap tap:PBD XMFPA XMFPB XMFPS tap:PBD
-    gap tap:VSS XMCRN XMCRP tap:VSS}]]
 
 # every device of the table is placed exactly once
 set placed {}
@@ -522,13 +521,14 @@ foreach row $row_list r [lsearch -all $row_list *] {
             set xp [expr {$xc + $side * $pad}]
             set xs [expr {$xc + $side * max($pad, 0.95)}]
             if {$done && $side < 0} {
-                hwire m1 $east_pad $xp $yp 0.23
+                hwire m1 $east_pad $xp [expr {min($yp, $east_y)}] 0.23
             } elseif {!$done} {
                 hwire m1 $xp $xs $yp 0.32
                 lappend stubs $xs $yp $net
             }
         }
         set east_pad [expr {$xc + $pad}]
+        set east_y $yp
         if {$l < 0.8} {
             rect poly [expr {$xc - $l / 2.0}] [expr {$yg - 0.55}] [expr {$xc + $l / 2.0}] $yg
             polycon $xc $yg
@@ -567,8 +567,8 @@ foreach row $row_list r [lsearch -all $row_list *] {
 set height [expr {$y + 0.8 + $rail}]
 
 # outputs leave on the east edge from one of their own tracks: the track runs on to a column of its
-# own east of the rows, which turns on metal2 into the row band above or below, so that no output wire
-# crosses the block. Nets with the fewest channels choose first, and each band serves one pin
+# own east of the rows, which turns on metal2 into a row band nearby, so that no output wire crosses
+# the block. Nets with the fewest channels choose first, and each band serves one pin
 set pins {}
 foreach net $outputs {
     set channels {}
@@ -587,8 +587,8 @@ proc assign {pins used} {
     set rest [lassign $pins pin]
     lassign $pin - net channels
     foreach r [lreverse $channels] {
-        foreach b [list $r [expr {$r - 1}]] {
-            set clear [expr {$b >= 0}]
+        foreach b [list $r [expr {$r - 1}] [expr {$r + 1}] [expr {$r - 2}] [expr {$r + 2}]] {
+            set clear [info exists band($b)]
             foreach u $used {
                 if {$clear && abs([lindex $band($u) 0] - [lindex $band($b) 0]) < 4.0} {
                     set clear 0
