@@ -358,7 +358,8 @@ proc joined {items k} {
     expr {$net eq [lindex [dict get $devices $b] 3] && [dict get $terminals $net] == 2}
 }
 
-# rows in order, each with the column widths of its stack and the nets of its channel
+# rows in order, each with the column widths of its stack, the nets of its channel and their tracks
+set quiet {RN RP BOOSTDET PBDET NB PB}
 set row_list {}
 foreach stack $stacks {
     set widths {}
@@ -391,7 +392,20 @@ foreach stack $stacks {
                 }
             }
         }
-        lappend row_list [list $kind $items $widths [lsort -unique $nets]]
+        set nets [lsort -unique $nets]
+
+        # ramp and detector nodes, driven by nA, and the filtered outputs ride between VSS shield
+        # tracks, so that no gate output sits beside its own input (RN beside RNB coupled 45 fF)
+        set tracks [lmap net $nets {expr {$net in $quiet ? [continue] : $net}}]
+        foreach net $nets {
+            if {$net in $quiet} {
+                lappend tracks shield $net
+            }
+        }
+        if {[llength $tracks] > [llength $nets]} {
+            lappend tracks shield
+        }
+        lappend row_list [list $kind $items $widths $nets $tracks]
     }
 }
 
@@ -405,8 +419,10 @@ foreach row $row_list {
     }
 }
 set pitch 0.75
+# the quiet nets take the columns next to the rows, which keeps their tracks short
 set spine {}
-foreach net [lsort [dict keys $channel_count]] {
+set names [lsort [dict keys $channel_count]]
+foreach net [concat [lmap net $names {expr {$net in $quiet ? [continue] : $net}}] [lmap net $names {expr {$net in $quiet ? $net : [continue]}}]] {
     if {[dict get $channel_count $net] > 1 || $net in $inputs} {
         set spine_x($net) [expr {1.5 + [llength $spine] * $pitch}]
         lappend spine $net
@@ -419,10 +435,10 @@ set rail 1.2
 set y [expr {$rail + 0.6}]
 set width 0
 foreach row $row_list r [lsearch -all $row_list *] {
-    lassign $row kind items widths nets
-    set channel_top [expr {$y + max(2.2, [llength $nets] * $pitch + 0.8)}]
-    foreach net $nets k [lsearch -all $nets *] {
-        set track($r,$net) [expr {$y + 0.6 + $k * $pitch}]
+    lassign $row kind items widths nets tracks
+    set channel_top [expr {$y + max(2.2, [llength $tracks] * $pitch + 0.8)}]
+    foreach net $tracks k [lsearch -all $tracks *] {
+        set track($r,[expr {$net eq "shield" ? "shield$k" : $net}]) [expr {$y + 0.6 + $k * $pitch}]
     }
 
     # diffusion bottoms on one line, and a tap strip along the top of each well or substrate segment,
@@ -643,6 +659,24 @@ foreach row $row_list r [lsearch -all $row_list *] {
             label $net c m3
             set labelled($net) 1
         }
+    }
+
+    # shields from the VSS spine as far as the nets beside them reach
+    set tracks [lindex $row 4]
+    foreach net $tracks k [lsearch -all $tracks *] {
+        if {$net ne "shield"} {
+            continue
+        }
+        set x1 0
+        foreach side [lrange $tracks [expr {max($k - 1, 0)}] [expr {$k + 1}]] {
+            if {$side ne "shield"} {
+                set x1 [expr {max($x1, [tcl::mathfunc::max {*}$reach($r,$side)])}]
+            }
+        }
+        set yt $track($r,shield$k)
+        hwire m3 [expr {$spine_x(VSS) - 0.2}] [expr {$x1 + 0.2}] $yt 0.4
+        via via2 $spine_x(VSS) $yt
+        lappend span(VSS) $yt
     }
 }
 
