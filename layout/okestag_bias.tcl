@@ -61,11 +61,11 @@ set p pfet_01v8
 
 # reference and trim sets: a mirror under a cascode for every unit
 for {set i 1} {$i <= 21} {incr i} {
-    foreach set {A B} drain {PBD PM} {
+    foreach family {A B} drain {PBD PM} {
         set bit [expr {$i <= 14 ? "" : ($i == 15 ? 0 : ($i <= 17 ? 1 : 2))}]
-        set middle x[string tolower $set]$bit
-        unit XM${set}M$i $n 5 20 $middle NR VSS VSS
-        unit XM${set}C$i $n 5 4 $drain [expr {$bit eq "" ? "IN" : "CG$bit"}] $middle VSS
+        set middle x[string tolower $family]$bit
+        unit XM${family}M$i $n 5 20 $middle NR VSS VSS
+        unit XM${family}C$i $n 5 4 $drain [expr {$bit eq "" ? "IN" : "CG$bit"}] $middle VSS
     }
     if {$i <= 18} {
         unit XMRM$i $n 5 20 NR NR VSS VSS
@@ -199,12 +199,13 @@ foreach cells $map {
     set mirrors {}
     set cascodes {}
     foreach cell $cells {
-        set set [string toupper [string index $cell 0]]
+        set family [string toupper [string index $cell 0]]
         set i [dict get $next $cell]
         dict incr next $cell
-        lappend mirrors XM${set}M$i
-        lappend cascodes XM${set}C$i
+        lappend mirrors XM${family}M$i
+        lappend cascodes XM${family}C$i
     }
+
     # dummies at both ends, taps at the ends and between the groups of three and four
     foreach name {mirrors cascodes} dummy {DM DC} {
         set items [list tap:VSS $dummy]
