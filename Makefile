@@ -47,10 +47,13 @@ plots: setup layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
 	test -f build/schematic/ac/spec/ac/tt/ac.raw || $(MAKE) schematic
 	python3 scripts/plot_datasheet.py
-	$${PYTHON_EXE:-python3} scripts/plot_layout.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/okestag_core.gds doc/plots/core.png 1000
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/okestag_bias.gds doc/plots/bias.png 700
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/okestag_buffer.gds doc/plots/buffer.png 600
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/okestag.gds doc/plots/macro.png 1000
 
-# the benches of the extracted core once more on the core's schematic, for the datasheet
-SCHEMATIC_BENCHES := ac noise tone supply stab
+# the benches once more on the schematics of every block, for the datasheet
+SCHEMATIC_BENCHES := ac noise tone supply stab bias
 .PHONY: schematic
 schematic: setup netlist layout
 	@mkdir -p build/schematic

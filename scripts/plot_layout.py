@@ -1,4 +1,4 @@
-"""Draws build/layout/okestag_core.gds to doc/plots/core.png with the kit's layer colours."""
+"""Draws a GDS (default build/layout/okestag_core.gds) to a PNG (default doc/plots/core.png) with the kit's layer colours."""
 
 import os
 import sys
@@ -18,7 +18,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# implants, markers and cuts only clutter a picture of the whole core
+# implants, markers and cuts only clutter a picture of a whole block
 hidden = {"nsdm", "psdm", "hvtp", "lvtn", "npc", "licon1", "mcon", "via", "via2", "via3", "via4", "capm", "areaid"}
 layer = view.begin_layers()
 while not layer.at_end():

@@ -36,13 +36,13 @@ def read_values(folders):
 
 
 def deck_netlist(deck):
-    """A deck that instantiates the macro or the core simulates the core extracted; a command bench is the model."""
+    """A deck that instantiates the macro or a drawn block simulates extracted netlists; a command bench is the model."""
     if not deck:
         return "model"
     with open(deck) as stream:
         text = stream.read()
-    if re.search(r"^x\S*\s.*\bokestag(_core)?\s*$", text, re.MULTILINE):
-        return "core extracted"
+    if re.search(r"^x\S*\s.*\bokestag(_core|_bias|_buffer)?\s*$", text, re.MULTILINE):
+        return "extracted"
     return "schematic"
 
 
@@ -101,15 +101,15 @@ def results(args):
 
 
 def datasheet(args):
-    """Least, typical and greatest over the corners, extracted core against its schematic."""
+    """Least, typical and greatest over the corners, extracted netlists against the schematics."""
     schematic, _ = read_values(args.schematic)
     print("| row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for name, spec, limit, unit, _, figures, kind in load(args):
         cells = [*over_corners(figures), spread(figures, spec)]
-        if kind == "core extracted" and name in schematic:
+        if kind == "extracted" and name in schematic:
             cells += [*over_corners(schematic[name]), spread(schematic[name], spec)]
-        elif kind == "core extracted":
+        elif kind == "extracted":
             cells += ["not run", "", "", ""]
         else:
             cells += [f"as left, {kind}", "", "", ""]
