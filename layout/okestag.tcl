@@ -237,6 +237,13 @@ foreach net {VDD VSS VCM IBIAS IN OUT PD TRIM2 TRIM1 TRIM0} {
     incr index
 }
 
+# the macro's origin at its lower left corner, as a chip team places it
+select top cell
+box values {*}[lmap value [box values] {set value ${value}um}]
+select area
+move to 0um 0um
+select clear
+
 select top cell
 gds write [file join $root build layout okestag.gds]
 quit -noprompt
