@@ -36,11 +36,14 @@ def read_values(folders):
 
 
 def deck_netlist(deck):
-    """A deck that instantiates the macro or a drawn block simulates extracted netlists; a command bench is the model."""
+    """A deck that instantiates the macro or a drawn block simulates extracted netlists, except that the
+    fcs bench's slice is a schematic; a command bench is the model."""
     if not deck:
         return "model"
     with open(deck) as stream:
         text = stream.read()
+    if re.search(r"^x\S*\s.*\bokestag_fcs\s*$", text, re.MULTILINE):
+        return "slice schematic"
     if re.search(r"^x\S*\s.*\bokestag(_core|_bias|_buffer)?\s*$", text, re.MULTILINE):
         return "extracted"
     return "schematic"

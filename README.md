@@ -15,58 +15,58 @@ The filter is two stagger-tuned band-pass sections, each a single voltage differ
             +-----------------------------------------------------------+
 ```
 
-The datasheet, doc/datasheet.md, gives the pins, the power-down sequence, the trim table, the performance over corners and mismatch for the extracted and the schematic core, and the behavioural model.
+The datasheet, doc/datasheet.md, gives the pins, the power-down sequence, the trim table, the performance over corners and mismatch for the extracted and the schematic netlists, the behavioural model and the drawn macro with its pin positions.
 
 ## Results
 
-The figures below come from `signoff run signoff/okestag.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance), with 30-sample fixed-seed mismatch runs of the ac bench, all at mid trim code 100 and before trim. The netlist column says what was simulated. In "core extracted" runs the filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, while the bias tree and the buffer are schematics. "schematic" rows come from the fcs and bias benches, which simulate their block's xschem netlist alone. The model_f0 row alone comes from the Verilog-A model, compared with the transistors by the model bench at each corner.
+The figures below come from `signoff run signoff/okestag.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance), with 30-sample fixed-seed mismatch runs of the ac bench, all at mid trim code 100 and before trim. The netlist column says what was simulated. In "extracted" rows every block of the macro (the filter core, the bias tree and the buffer) is the netlist that Magic extracts from its drawn layout, capacitance only, in the mismatch runs too. The fcs_ratio row comes from the fcs bench, which simulates one slice's xschem netlist alone, and the model_f0 row from the Verilog-A model, compared with the transistors by the model bench at each corner.
 
 The table is printed from that run by `python3 scripts/results_table.py`. Rows from quad_vds down are the project's own, from the design review (doc/design_review.rst).
 
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| f0 | at least 800, at most 1250 | Hz | 992.4 | 850.2 | 1169 |  | core extracted | met |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 982.7 to 1008 at tt | core extracted | met |
-| f0_stretch | at least 900, at most 1100 | Hz | 992.4 | 850.2 | 1169 |  | core extracted | missed (stretch) |
-| bandwidth | at least 600, at most 1050 | Hz | 779.3 | 676.4 | 901.7 |  | core extracted | met |
-| noise | at most 200 | uV rms | 63.06 | 59.12 | 69.67 |  | core extracted | met |
-| thd | at most 3 | % | 1.583 | 1.672 | 1.522 |  | core extracted | met |
-| wake | at most 5 | ms | 2.016 | 2.352 | 1.711 |  | core extracted | met |
-| function_typical | at least -1.5, at most 1.5 | dB | -0.2641 |  |  |  | core extracted | met |
-| function | at least -3, at most 3 | dB | -0.2641 | -0.2837 | -0.3453 |  | core extracted | met |
-| power | at most 1.1 | uW | 0.4026 |  |  |  | core extracted | met |
-| pd_current | at most 10 | nA |  |  | 0.5741 |  | core extracted | met |
-| buffer_stability | at least 60 | deg | 86.26 | 86.69 | 85.8 |  | core extracted | met |
-| model_f0 | at most 5 | % | 0.1801 | 0.2015 | 0.06161 |  | model | met |
-| quad_vds | at least 0.15 | V | 0.3517 | 0.4305 | 0.167 |  | core extracted | met |
-| source_headroom | at least 0.3 | V | 0.4967 | 0.3039 | 0.6264 |  | core extracted | met |
-| vcm_ripple | at most 2 | % | 0.1056 | 0.08226 | 0.1335 |  | core extracted | met |
-| fcs_ratio | at most 2 | % | 3.927e-09 | 2.43e-08 | 1.791e-09 |  | schematic | met |
-| bias_polarity | at least 0.98, at most 1.02 |  | 1.001 | 0.9948 | 1.006 |  | schematic | met |
-| bias_ready | at least 0.15, at most 1 | ms | 0.6524 | 0.8391 | 0.4755 |  | schematic | met |
-| bias_lag | at most 0.05 | ms | 0.01551 | 0.007054 | 0.01682 |  | schematic | met |
-| trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7803 |  | schematic | met |
-| trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | schematic | met |
-| gain_f0 | at least -0.5, at most 0.5 | dB | -0.1779 | -0.2527 | -0.2227 |  | core extracted | met |
-| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.1899 at tt; sigma 0.2054 at ss_cold; sigma 0.1702 at ff_hot | core extracted | met |
-| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007268 at tt | core extracted | met |
-| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 841.3 to 865.1 at ss_cold; 1158 to 1185 at ff_hot | core extracted | met |
-| q_section_a | at least 1.75, at most 1.93 |  | 1.841 | 1.848 | 1.809 |  | core extracted | met |
-| q_section_b | at least 1.75, at most 1.93 |  | 1.848 | 1.859 | 1.804 |  | core extracted | met |
-| section_spacing | at least 1.73, at most 1.84 |  | 1.78 | 1.79 | 1.767 |  | core extracted | met |
-| skirt_low | at least 11 | dB | 11.45 | 11.34 | 11.52 |  | core extracted | met |
-| skirt_high | at least 11 | dB | 11.47 | 11.36 | 11.5 |  | core extracted | met |
-| thd_stretch | at most 1 | % | 1.583 | 1.672 | 1.522 |  | core extracted | missed (stretch) |
+| f0 | at least 800, at most 1250 | Hz | 992.1 | 849.9 | 1168 |  | extracted | met |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 976.8 to 1007 at tt | extracted | met |
+| f0_stretch | at least 900, at most 1100 | Hz | 992.1 | 849.9 | 1168 |  | extracted | missed (stretch) |
+| bandwidth | at least 600, at most 1050 | Hz | 779.2 | 676.5 | 901.7 |  | extracted | met |
+| noise | at most 200 | uV rms | 63.2 | 59.53 | 69.68 |  | extracted | met |
+| thd | at most 3 | % | 1.568 | 1.66 | 1.684 |  | extracted | met |
+| wake | at most 5 | ms | 2.016 | 2.353 | 1.712 |  | extracted | met |
+| function_typical | at least -1.5, at most 1.5 | dB | -0.3058 |  |  |  | extracted | met |
+| function | at least -3, at most 3 | dB | -0.3058 | -0.4737 | -0.5646 |  | extracted | met |
+| power | at most 1.1 | uW | 0.4012 |  |  |  | extracted | met |
+| pd_current | at most 10 | nA |  |  | 0.5944 |  | extracted | met |
+| buffer_stability | at least 60 | deg | 85.47 | 85.96 | 84.94 |  | extracted | met |
+| model_f0 | at most 5 | % | 0.186 | 0.2061 | 0.06591 |  | model | met |
+| quad_vds | at least 0.15 | V | 0.3517 | 0.4305 | 0.167 |  | extracted | met |
+| source_headroom | at least 0.3 | V | 0.4967 | 0.3039 | 0.6264 |  | extracted | met |
+| vcm_ripple | at most 2 | % | 0.1056 | 0.08231 | 0.1335 |  | extracted | met |
+| fcs_ratio | at most 2 | % | 2.345e-09 | 3.267e-09 | 0 |  | slice schematic | met |
+| bias_polarity | at least 0.98, at most 1.02 |  | 1.011 | 1.01 | 1.016 |  | extracted | met |
+| bias_ready | at least 0.15, at most 1 | ms | 0.6413 | 0.866 | 0.4318 |  | extracted | met |
+| bias_lag | at most 0.05 | ms | 0.03566 | 0.007219 | 0.02333 |  | extracted | met |
+| trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7803 |  | extracted | met |
+| trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | extracted | met |
+| gain_f0 | at least -0.5, at most 0.5 | dB | -0.1956 | -0.2711 | -0.2391 |  | extracted | met |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.157 at tt; sigma 0.1688 at ss_cold; sigma 0.1415 at ff_hot | extracted | met |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.008053 at tt | extracted | met |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 836 to 863.8 at ss_cold; 1152 to 1184 at ff_hot | extracted | met |
+| q_section_a | at least 1.75, at most 1.93 |  | 1.841 | 1.849 | 1.809 |  | extracted | met |
+| q_section_b | at least 1.75, at most 1.93 |  | 1.846 | 1.857 | 1.802 |  | extracted | met |
+| section_spacing | at least 1.73, at most 1.84 |  | 1.78 | 1.791 | 1.767 |  | extracted | met |
+| skirt_low | at least 11 | dB | 11.44 | 11.33 | 11.52 |  | extracted | met |
+| skirt_high | at least 11 | dB | 11.46 | 11.35 | 11.49 |  | extracted | met |
+| thd_stretch | at most 1 | % | 1.568 | 1.66 | 1.684 |  | extracted | missed (stretch) |
 
 The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.33, nP 2.08 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
-Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.25 and -0.18 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
+Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.27 and -0.20 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
 
-The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.67 % at most). Power passes its budget at 0.40 uW at tt, still well inside the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
+The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.68 % at most). Power passes its budget at 0.40 uW at tt, still well inside the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
 
-f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2 (core extracted), gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
+f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run before the bias tree and buffer were drawn (core extracted), rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 
-The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, core extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside. The tone bench's gain at f0 reads -0.31, -0.19, -0.10 and -0.55 dB there, in the order of the table.
+The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, no mismatch), before the bias tree and the buffer were drawn, so with the core extracted and those two blocks as schematics. Every row of those benches holds at all four, the THD stretch goal aside. The tone bench's gain at f0 reads -0.31, -0.19, -0.10 and -0.55 dB there, in the order of the table.
 
 | corner | f0 (Hz) | bandwidth (Hz) | Q of A, B | least skirt (dB) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) | VCM ripple (%) | bias ready (ms) | bias lag (ms) | source/sink |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -83,26 +83,39 @@ The last run ended in SIGNOFF PASS, and signoff/pending, which CI prints, is emp
 
 Both plots are drawn by `make plots` from the raw files of the same sign-off run (core extracted).
 
-## Drawn core
+## Drawn macro
 
-okestag_core is drawn by layout/okestag_core.tcl, a Magic script that places the kit's device generators and wires them, and draws the MIM units from the kit's layers. The slices sit in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, where A1 and B1 are the FCS1 slices of each section, A2 and B2 the FCS2 slices and D a dummy, so that every group and each section has its centroid at the centre slot. The script stops unless that holds. Each slice draws its 4 followers among its 15 output units in a common-centroid pattern, with a dummy at each end of every quad row, and the unit tails of each polarity lie in the same slot order. Each FCS1 slot also holds its two follower cascodes, and the cascode replica sits at the west end of the row. The four capacitor arrays are unit cap_mim_m3_1 devices in one block below the slices, C1 of each section between the halves of its C2, inside a ring of dummy units tied to VSS. Every port is labelled on metal in the top cell.
+The whole macro is drawn, 1061.0 x 401.7 um (4.26e5 um2), and `make layout` writes it to build/layout/okestag.gds with its three blocks. Each block is drawn by its own Magic script, which places the kit's device generators and wires them. layout/okestag.tcl places the blocks, wires them through a metal4 channel between the bias tree and the core, and labels every port on the macro's edge (pin positions in the datasheet).
 
-![the drawn core](doc/plots/core.png)
+![the drawn macro](doc/plots/macro.png)
 
-Two things in the drawing keep the extracted core honest. Each MIM unit carries metal4 only over one top-plate contact. Magic's sky130A deck counts metal4 over a MIM plate as capacitance between the plates, which in silicon the top plate screens off and the device model already covers, so a unit from the kit's generator extracts 35.8 fF (4.4 %) too much and this unit 0.2 fF (doc/notes/mim-top-plate.md gives the one-unit runs). The capacitors are therefore centred on the capacitance that silicon will have. The signal buses, slot tracks and quad rows are parted by VCM shields, so each section's input couples 8 to 11 fF into its low-pass node and each low-pass node 16 to 22 fF into its Z node, against 127 to 153 fF in the 13-slot core (doc/notes/core-layout.md).
+okestag_core, drawn by layout/okestag_core.tcl, holds the slices in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, where A1 and B1 are the FCS1 slices of each section, A2 and B2 the FCS2 slices and D a dummy, so that every group and each section has its centroid at the centre slot. The script stops unless that holds. Each slice draws its 4 followers among its 15 output units in a common-centroid pattern, with a dummy at each end of every quad row, and the unit tails of each polarity lie in the same slot order. The four capacitor arrays are unit cap_mim_m3_1 devices in one block below the slices, C1 of each section between the halves of its C2, inside a ring of dummy units tied to VSS.
 
-`signoff run signoff/okestag_core.toml` checks the core alone: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen (1367 devices), and f0 of the core with the bias tree's schematic on the extracted netlist at every corner. Its planted fault, tests/faults/well_to_vdd.patch, ties one slice's PMOS quad well to VDD in the script, and LVS catches it. The core covers 2.13e5 um2.
+Two things in the core's drawing keep the extracted netlist honest. Each MIM unit carries metal4 only over one top-plate contact. Magic's sky130A deck counts metal4 over a MIM plate as capacitance between the plates, which in silicon the top plate screens off and the device model already covers, so a unit from the kit's generator extracts 35.8 fF (4.4 %) too much and this unit 0.2 fF (doc/notes/mim-top-plate.md). The capacitors are therefore centred on the capacitance that silicon will have. The signal buses, slot tracks and quad rows are parted by VCM shields, so each section's input couples 8 to 11 fF into its low-pass node and each low-pass node 16 to 22 fF into its Z node (doc/notes/core-layout.md).
+
+okestag_bias, drawn by layout/okestag_bias.tcl, places the reference and both trim sets as one array of 60 cascoded units, every group point-symmetric about its centre and every row ended by dummies, with the feeders, diode lines, pseudo-resistors, PD and trim logic, bias-ready ramps and wake boost in rows beside it (doc/notes/bias-layout.md). MZNBL keeps its body on NBD in a p-well isolated by a deep n-well. okestag_buffer, drawn by layout/okestag_buffer.tcl, draws its input pair and mirror load as cross-coupled rows of half-width units with end dummies (doc/notes/buffer-layout.md). The macro's floorplan and wiring are in doc/notes/macro-layout.md.
+
+Each drawn block and the macro have a sign-off of their own, which requires zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and one row on the extracted netlist at every corner. Figures are from the sign-off runs named in the table.
+
+| run | cell | devices | area (um2) | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| `signoff run signoff/okestag_core.toml` | okestag_core | 1367 | 2.13e5 | f0 of the core, Hz | CORE_TT | CORE_SS | CORE_FF |
+| `signoff run signoff/okestag_bias.toml` | okestag_bias | BIAS_DEV | 1.27e5 | unit source over sink current at mid code | BIAS_TT | BIAS_SS | BIAS_FF |
+| `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 8 | 3.89e3 | phase margin into 2 pF, deg | BUF_TT | BUF_SS | BUF_FF |
+| `signoff run signoff/okestag_macro.toml` | okestag | MAC_DEV | 4.26e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+
+The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro, and counts no violation on any of them. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
 
 ## Using it
 
 Two commands do all the set-up on a fresh machine and run the work:
 
-    make tt      # installs the Python packages, netlists the cells, draws the core, runs every bench at tt
+    make tt      # installs the Python packages, netlists the cells, draws the macro, runs every bench at tt
     make test    # installs the Python packages and runs the measurement tests
 
-`make tt` prints every figure and row with its status, and fails only where a bench gives no figure. Longer runs are make targets: `make crossings` runs each block's shortest bench at the four crossings above, `make schematic` reruns the core's benches on its schematic for the datasheet, `make thd-sweep` and `make trim-sweep` run the model's sweeps, `make plots` draws the datasheet curves from the last sign-off run and the picture of the drawn core, and `make layout` writes build/layout/okestag_core.gds.
+`make tt` prints every figure and row with its status, and fails only where a bench gives no figure. Longer runs are make targets: `make crossings` runs each block's shortest bench at the four crossings above, `make schematic` reruns the core's benches on its schematic for the datasheet, `make thd-sweep` and `make trim-sweep` run the model's sweeps, `make plots` draws the datasheet curves from the last sign-off run and the pictures of the drawn blocks and macro, and `make layout` writes the GDS of the three blocks and of the macro under build/layout.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off of the macro and `signoff run signoff/okestag_core.toml` that of the drawn core. The macro's sign-off also applies the two planted circuit faults of tests/faults (trim set A with 13 fixed units, the buffer's inputs swapped) to a copy and requires each to fail its row, and the core's sign-off does the same with the layout fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists and the layout, runs the tests and both sign-offs, and prints the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF and the SKY130 kit under $PDK_ROOT. `signoff run signoff/okestag.toml` is the sign-off of the macro's rows on the extracted blocks, `signoff run signoff/okestag_macro.toml` that of the drawn macro as one flat netlist with its antenna checks, and okestag_core, okestag_bias and okestag_buffer have one each. The macro's sign-off also applies the two planted circuit faults of tests/faults (trim set A with 13 fixed units, the buffer's inputs swapped), each made alike in a block's schematic and its layout script, to a copy and requires each to fail its row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (`.ci/run`) builds the netlists and the layouts, runs the tests and the five sign-offs side by side, and prints the pending list.
 
 ## Layout of the sources
 
@@ -110,10 +123,10 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 |---|---|
 | xschem/ | leaf cells: okestag_fcs (one FCS slice, generated by scripts/fcs_schematic.tcl), okestag_clamp, okestag_bias, okestag_buffer |
 | spice/ | okestag_vdta (one VDTA a section, typed out by scripts/vdta_netlist.tcl), okestag_core (capacitor arrays typed out by scripts/core_caps.tcl, and the follower cascode replica) and the macro okestag |
-| layout/ | okestag_core.tcl, the Magic script that draws the core |
+| layout/ | the Magic scripts that draw the core, the bias tree, the buffer and the macro top |
 | model/ | okestag.va, the Verilog-A model of the macro, compiled by OpenVAF with `make model` |
 | scripts/ | the slice, slice-count and capacitor tables that the netlist generators and the layout script read, the generators, and the table and plot scripts |
-| benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, core, and their post scripts |
+| benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, core, bias_unit, buffer, and their post scripts; the antenna bench |
 | measure/ | measurement code that reads ngspice raw files and prints figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time; tests/faults holds the planted faults |

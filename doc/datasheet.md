@@ -59,7 +59,7 @@ The bias bench holds the unit current at 0.778 and 1.166 of mid code at every co
 
 Every row below is at mid trim code 100, before trim, with IBIAS from an ideal PTAT source of 10 nA at 27 C and VCM through 50 kOhm. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance). min and max are over the three corners, typ is tt, and the mismatch column gives the 30-sample fixed-seed runs.
 
-The first group of columns is the macro as it will be built. Its filter core (both VDTAs, their unit tails, the capacitor arrays and the clamps) is the netlist that Magic extracts from the drawn layout, capacitance only, and the bias tree and buffer are schematics. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches that contain the core on the core's schematic, which has no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic core runs about 5.6 % high in f0 with its sections' Q about 2 to 4 % high, and misses f0_extremes at ff_hot (1263 Hz), q_section_b at ss_cold (1.94) and gain_f0 at ff_hot (-0.501 dB). Those misses are not judged, since the sign-off simulates the extracted core. Rows marked "as left, schematic" come from benches of one block's schematic (the fcs slice and the bias tree), which are the same in both.
+The first group of columns is the macro as it will be built. Every block (the filter core, the bias tree and the buffer) is the netlist that Magic extracts from its drawn layout, capacitance only, in the mismatch runs too. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches on the blocks' schematics, which have no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic runs about 5.6 % high in f0 with its sections' Q about 2 to 4 % high, and may miss rows that the extracted macro meets. Those misses are not judged, since the sign-off simulates the extracted blocks. Rows marked "as left, schematic" come from the fcs bench, which simulates one slice's schematic alone, and model_f0 from the model.
 
 | row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The first group of columns is the macro as it will be built. Its filter core (bo
 
 f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and one trim step brings either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
 
-f0 follows IBIAS as its 0.93rd power. The ac deck of the sign-off run, rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz. The spread of the chip's reference current therefore adds to the spread given here.
+f0 follows IBIAS as its 0.93rd power. The ac deck of the sign-off run before the bias tree and buffer were drawn (core extracted), rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz. The spread of the chip's reference current therefore adds to the spread given here.
 
 ![response over the corners](plots/response.png)
 
@@ -129,22 +129,66 @@ THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.
 
 ![THD against input amplitude](plots/thd.png)
 
-## Drawn core
+## Drawn macro
 
-okestag_core covers 2.13e5 um2 (figure okestag_core.area_um2, 706 x 303 um). The slices sit in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, with dummies at the centre and both ends, so that every group of slices and each section has its centroid at the centre slot. Each FCS1 slot holds its two follower cascodes, and the cascode replica sits in a column at the west end. The capacitor arrays lie below in a ring of dummy units, each unit drawn from the kit's MIM layers with metal4 only over one top-plate contact, so that Magic's deck counts no metal4 over the plate. The signal buses, slot tracks and quad rows are parted by VCM shields, which leaves under 0.03 pF between each section's input and its low-pass node and between its low-pass and Z nodes. DRC is clean in Magic and in the kit's KLayout deck, and netgen matches the layout to the core's schematic (`signoff run signoff/okestag_core.toml`).
+The macro is drawn whole and measures 1061.0 x 401.7 um (4.26e5 um2, figure okestag.area_um2), with its origin at the lower left corner. Its blocks use metal1 to metal3, the wiring between them metal3 to metal5, and the core's MIM arrays metal3 to metal5. Every port is a labelled pin rectangle on the macro's edge, 1 um deep.
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| VDD | metal4 | south | x = 320.6 to 322.6 |
+| VSS | metal4 | south | x = 323.6 to 325.6 |
+| VCM | metal4 | south | x = 341.2 to 342.0 |
+| OUT | metal4 | south | x = 343.2 to 344.0 |
+| IN | metal4 | south | x = 347.2 to 348.0 |
+| IBIAS | metal3 | west | y = 184.51 to 185.31 |
+| PD | metal3 | west | y = 196.23 to 197.03 |
+| TRIM2 | metal3 | west | y = 210.95 to 211.75 |
+| TRIM1 | metal3 | west | y = 224.92 to 225.72 |
+| TRIM0 | metal3 | west | y = 243.39 to 244.19 |
+
+The bias tree stands at the west end, the core to its east across a 32 um routing channel, and the buffer above the core's west end.
+
+![the drawn macro](plots/macro.png)
+
+| block | size (um) | lower left corner in the macro (um) | drawn by |
+|---|---|---|---|
+| okestag_bias | 317.7 x 399.3 | (2.4, 2.0) | layout/okestag_bias.tcl |
+| okestag_core | 706.6 x 300.8 | (351.7, 2.0) | layout/okestag_core.tcl |
+| okestag_buffer | 82.7 x 47.0 | (354.1, 311.8), mirrored | layout/okestag_buffer.tcl |
+
+okestag_core holds the slices in one row of 21 slots, D A2 A1 B2 B1 A1 B1 A2 B1 A1 D B2 A1 B1 A1 A2 B2 A2 A1 B1 D, with dummies at the centre and both ends, so that every group of slices and each section has its centroid at the centre slot. Each FCS1 slot holds its two follower cascodes, and the cascode replica sits in a column at the west end. The capacitor arrays lie below in a ring of dummy units, each unit drawn from the kit's MIM layers with metal4 only over one top-plate contact, so that Magic's deck counts no metal4 over the plate. The signal buses, slot tracks and quad rows are parted by VCM shields, which leaves under 0.03 pF between each section's input and its low-pass node and between its low-pass and Z nodes.
 
 ![the drawn core](plots/core.png)
+
+okestag_bias draws the reference and both trim sets as one array of 60 cascoded units in six rows of ten, every group placed point-symmetric about the array's centre, with a dummy unit at both ends of every row. The feeders, the stacked diode lines, the pseudo-resistors in n-wells on their own nodes, the PD and trim logic, the bias-ready ramps and the wake boost lie in rows beside it. MZNBL keeps its body on NBD in a p-well isolated by a deep n-well, because with its body on VSS its drain junction leaks NB away from its diode behind the pseudo-resistor (doc/notes/bias-layout.md).
+
+![the drawn bias tree](plots/bias.png)
+
+okestag_buffer draws its input pair and its mirror load each as two cross-coupled rows of half-width units with end dummies, beside the tail, the PD switch and the output clamp (doc/notes/buffer-layout.md).
+
+![the drawn buffer](plots/buffer.png)
+
+Each block and the macro have their own sign-off, which requires zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and one row on the extracted netlist at every corner:
+
+| configuration | cell | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| okestag_core | okestag_core | f0 of the core, Hz | CORE_TT | CORE_SS | CORE_FF |
+| okestag_bias | okestag_bias | unit source over sink current at mid code | BIAS_TT | BIAS_SS | BIAS_FF |
+| okestag_buffer | okestag_buffer | phase margin into 2 pF, deg | BUF_TT | BUF_SS | BUF_FF |
+| okestag_macro | okestag | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+
+Magic's antenna check, with the kit's rules, finds no violation on any of the three blocks or on the macro (rows antenna_core, antenna_bias, antenna_buffer and antenna_macro of okestag_macro).
 
 ## Figure sources
 
 | figure | source | run |
 |---|---|---|
-| Performance, first columns | core extracted, bias tree and buffer schematic | `signoff run signoff/okestag.toml` |
-| Performance, schematic columns | core schematic without loads | `make schematic` |
-| fcs and bias rows | schematic of the block | `signoff run signoff/okestag.toml` |
-| f0 against IBIAS | core extracted | the ac deck of the sign-off run at tt, reference scaled by 0.8 and 1.2 |
-| response and wake-up plots | core extracted, and core schematic for the dotted curves | `make plots` from the two runs above |
-| trim table and plot | model, with transistor points at 000 and 111 | `make trim-sweep` |
-| THD against amplitude | model | `make thd-sweep` |
-| model agreement | model against core extracted | the model bench of `signoff run signoff/okestag.toml` |
-| drawn core | layout | `make layout`, `signoff run signoff/okestag_core.toml` |
+| Performance, first columns | every block extracted | `signoff run signoff/okestag.toml` |
+| Performance, schematic columns | the blocks' schematics without loads | `make schematic` |
+| fcs rows | schematic of the slice | `signoff run signoff/okestag.toml` |
+| f0 against IBIAS | core extracted, bias tree and buffer schematic | the ac deck of an earlier sign-off run at tt, reference scaled by 0.8 and 1.2 |
+| response and wake-up plots | every block extracted, and the schematics for the dotted curves | `make plots` from the two runs above |
+| trim table and plot | model, with transistor points at 000 and 111 | `make trim-sweep`, run with the core extracted and the bias tree and buffer schematic |
+| THD against amplitude | model | `make thd-sweep`, run with the core extracted and the bias tree and buffer schematic |
+| model agreement | model against every block extracted | the model bench of `signoff run signoff/okestag.toml` |
+| drawn macro and block rows | layout and extracted netlists | `make layout`, and the sign-off runs of okestag_core, okestag_bias, okestag_buffer and okestag_macro |
