@@ -97,12 +97,12 @@ okestag_bias, drawn by layout/okestag_bias.tcl, places the reference and both tr
 
 Each drawn block and the macro have a sign-off of their own, which requires zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, and one row on the extracted netlist at every corner. Figures are from the sign-off runs named in the table.
 
-| run | cell | devices | area (um2) | row | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| `signoff run signoff/okestag_core.toml` | okestag_core | 1367 | 2.13e5 | f0 of the core, Hz | CORE_TT | CORE_SS | CORE_FF |
-| `signoff run signoff/okestag_bias.toml` | okestag_bias | BIAS_DEV | 1.27e5 | unit source over sink current at mid code | BIAS_TT | BIAS_SS | BIAS_FF |
-| `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 8 | 3.89e3 | phase margin into 2 pF, deg | BUF_TT | BUF_SS | BUF_FF |
-| `signoff run signoff/okestag_macro.toml` | okestag | MAC_DEV | 4.26e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+| run | cell | area (um2) | row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `signoff run signoff/okestag_core.toml` | okestag_core | 2.13e5 | f0 of the core, Hz | 992.4 | 850.2 | 1168.6 |
+| `signoff run signoff/okestag_bias.toml` | okestag_bias | 1.27e5 | unit source over sink current at mid code | 0.999 | 1.000 | 1.000 |
+| `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 3.89e3 | phase margin into 2 pF, deg | 84.9 | 85.3 | 84.6 |
+| `signoff run signoff/okestag_macro.toml` | okestag | 4.26e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
 
 The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro, and counts no violation on any of them. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
 
