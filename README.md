@@ -104,7 +104,7 @@ Each drawn block and the macro have a sign-off of their own, which requires zero
 | `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 3.89e3 | phase margin into 2 pF, deg | 84.9 | 85.3 | 84.6 |
 | `signoff run signoff/okestag_macro.toml` | okestag | 4.26e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
 
-The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro, and counts no violation on any of them. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
+The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro (benches/antenna.py), and counts no violation on any of them. The bench stops unless the macro's GDS that it checks holds as many devices as the extracted netlist that signoff hands it. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
 
 ## Using it
 
@@ -126,7 +126,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | layout/ | the Magic scripts that draw the core, the bias tree, the buffer and the macro top |
 | model/ | okestag.va, the Verilog-A model of the macro, compiled by OpenVAF with `make model` |
 | scripts/ | the slice, slice-count and capacitor tables that the netlist generators and the layout script read, the generators, and the table and plot scripts |
-| benches/ | ngspice decks: ac, noise, tone, supply, stab, bias, fcs, core, bias_unit, buffer, and their post scripts; the antenna bench |
+| benches/ | ngspice decks (ac, noise, tone, supply, stab, bias, fcs, core, bias_unit, buffer) and their post scripts, the model bench and the antenna bench |
 | measure/ | measurement code that reads ngspice raw files and prints figures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases; tests/cases holds the decks and the case generator, and the tests write every raw file at run time; tests/faults holds the planted faults |
