@@ -360,7 +360,7 @@ proc joined {items k} {
 }
 
 # rows in order, each with the column widths of its stack, the nets of its channel and their tracks
-set quiet {RN RP BOOSTDET PBDET NB PB}
+set quiet {RN RP BOOSTDET PBDET NB PB NBD PBD}
 set row_list {}
 foreach stack $stacks {
     set widths {}
@@ -396,7 +396,8 @@ foreach stack $stacks {
         set nets [lsort -unique $nets]
 
         # ramp and detector nodes, driven by nA, and the filtered outputs ride between VSS shield
-        # tracks, so that no gate output sits beside its own input (RN beside RNB coupled 45 fF)
+        # tracks, so that no gate output sits beside its own input (RN beside RNB coupled 45 fF).
+        # NBD and PBD are shielded too, because CLAMP beside NBD (15.5 fF) moved it as the bypass opened
         set tracks [lmap net $nets {expr {$net in $quiet ? [continue] : $net}}]
         foreach net $nets {
             if {$net in $quiet} {

@@ -85,7 +85,7 @@ Both plots are drawn by `make plots` from the raw files of the same sign-off run
 
 ## Drawn macro
 
-The whole macro is drawn, 1061.0 x 401.7 um (4.26e5 um2), and `make layout` writes it to build/layout/okestag.gds with its three blocks. Each block is drawn by its own Magic script, which places the kit's device generators and wires them. layout/okestag.tcl places the blocks, wires them through a metal4 channel between the bias tree and the core, and labels every port on the macro's edge (pin positions in the datasheet).
+The whole macro is drawn, 1061.0 x 426.4 um (4.52e5 um2), and `make layout` writes it to build/layout/okestag.gds with its three blocks. Each block is drawn by its own Magic script, which places the kit's device generators and wires them. layout/okestag.tcl places the blocks, wires them through a metal4 channel between the bias tree and the core, and labels every port on the macro's edge (pin positions in the datasheet).
 
 ![the drawn macro](doc/plots/macro.png)
 

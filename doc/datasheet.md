@@ -131,7 +131,7 @@ THD against input amplitude runs on the model (`make thd-sweep`, doc/sweeps/thd.
 
 ## Drawn macro
 
-The macro is drawn whole and measures 1061.0 x 401.7 um (4.26e5 um2, figure okestag.area_um2), with its origin at the lower left corner. Its blocks use metal1 to metal3, the wiring between them metal3 to metal5, and the core's MIM arrays metal3 to metal5. Every port is a labelled pin rectangle on the macro's edge, 1 um deep.
+The macro is drawn whole and measures 1061.0 x 426.4 um (4.52e5 um2, figure okestag.area_um2), with its origin at the lower left corner. Its blocks use metal1 to metal3, the wiring between them metal3 to metal5, and the core's MIM arrays metal3 to metal5. Every port is a labelled pin rectangle on the macro's edge, 1 um deep.
 
 | pin | layer | edge | position (um) |
 |---|---|---|---|
@@ -140,11 +140,11 @@ The macro is drawn whole and measures 1061.0 x 401.7 um (4.26e5 um2, figure okes
 | VCM | metal4 | south | x = 341.2 to 342.0 |
 | OUT | metal4 | south | x = 343.2 to 344.0 |
 | IN | metal4 | south | x = 347.2 to 348.0 |
-| IBIAS | metal3 | west | y = 184.51 to 185.31 |
-| PD | metal3 | west | y = 196.23 to 197.03 |
-| TRIM2 | metal3 | west | y = 210.95 to 211.75 |
-| TRIM1 | metal3 | west | y = 224.92 to 225.72 |
-| TRIM0 | metal3 | west | y = 243.39 to 244.19 |
+| IBIAS | metal3 | west | y = 195.76 to 196.56 |
+| PD | metal3 | west | y = 207.48 to 208.28 |
+| TRIM2 | metal3 | west | y = 223.70 to 224.50 |
+| TRIM1 | metal3 | west | y = 237.67 to 238.47 |
+| TRIM0 | metal3 | west | y = 257.64 to 258.44 |
 
 The bias tree stands at the west end, the core to its east across a 32 um routing channel, and the buffer above the core's west end.
 
@@ -152,7 +152,7 @@ The bias tree stands at the west end, the core to its east across a 32 um routin
 
 | block | size (um) | lower left corner in the macro (um) | drawn by |
 |---|---|---|---|
-| okestag_bias | 317.7 x 399.3 | (2.4, 2.0) | layout/okestag_bias.tcl |
+| okestag_bias | 317.7 x 424.0 | (2.4, 2.0) | layout/okestag_bias.tcl |
 | okestag_core | 706.6 x 300.8 | (351.7, 2.0) | layout/okestag_core.tcl |
 | okestag_buffer | 82.7 x 47.0 | (354.1, 311.8), mirrored | layout/okestag_buffer.tcl |
 

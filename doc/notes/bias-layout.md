@@ -1,6 +1,6 @@
 # Drawn bias tree
 
-okestag_bias is drawn by layout/okestag_bias.tcl, which `make layout` runs through Magic in about 2 s. The block is 317.7 x 399.26 um (1.268e5 um2, the figure okestag_bias.area_um2 of `signoff run signoff/okestag_bias.toml`). It uses li, metal1, metal2 and metal3 only, so the macro top can route over it on metal4 and metal5.
+okestag_bias is drawn by layout/okestag_bias.tcl, which `make layout` runs through Magic in about 2 s. The block is 317.7 x 424.01 um (1.347e5 um2, the figure okestag_bias.area_um2 of `signoff run signoff/okestag_bias.toml`). It uses li, metal1, metal2 and metal3 only, so the macro top can route over it on metal4 and metal5.
 
 ## Floor plan
 
@@ -19,7 +19,7 @@ The rows from the VSS rail up:
 | 10 to 21 | reference and trim sets, 60 units and 12 dummies |
 | 22 to 27 | PB and PM diodes, NC feeder, NB feeder pmos, PB landing units |
 
-The wake and ready logic sits at the west ends of the two bottom rows, so that the detector, ramp and gate nodes that nA currents drive have short tracks. These nodes (RN, RP, BOOSTDET, PBDET) and the filtered outputs NB and PB run between VSS shield tracks in their channels and take the spine columns next to the rows. With the tracks in plain name order, RN lay beside RNB and BOOSTDET beside BOOSTB, so each gate's output coupled back onto its input (45 fF from RNB to RN, 14 fF from BOOSTB to BOOSTDET), and NB lay beside CLAMPB (9.5 fF), which kicks it when the bypass opens.
+The wake and ready logic sits at the west ends of the two bottom rows, so that the detector, ramp and gate nodes that nA currents drive have short tracks. These nodes (RN, RP, BOOSTDET, PBDET), the filtered outputs NB and PB and the diode lines NBD and PBD run between VSS shield tracks in their channels and take the spine columns next to the rows. With the tracks in plain name order, RN lay beside RNB and BOOSTDET beside BOOSTB, so each gate's output coupled back onto its input (45 fF from RNB to RN, 14 fF from BOOSTB to BOOSTDET), and NB lay beside CLAMPB (9.5 fF), which kicks it when the bypass opens.
 
 Wiring load of the slow nodes to all other nets, summed over the capacitors of the extracted netlist (`signoff extract signoff/okestag_bias.toml okestag_bias`) for three versions of the floor plan:
 
@@ -58,20 +58,20 @@ Positions are in um from the block's lower left corner.
 
 | pin | layer | x0 | y0 | x1 | y1 |
 |---|---|---|---|---|---|
-| VDD | metal2 | 0 | 398.06 | 317.7 | 399.26 |
+| VDD | metal2 | 0 | 422.81 | 317.7 | 424.01 |
 | VSS | metal2 | 0 | 0 | 317.7 | 1.2 |
-| IBIAS | metal3 | 0 | 182.405 | 1.0 | 183.405 |
-| PD | metal3 | 0 | 194.125 | 1.0 | 195.125 |
-| TRIM2 | metal3 | 0 | 208.845 | 1.0 | 209.845 |
-| TRIM1 | metal3 | 0 | 222.815 | 1.0 | 223.815 |
-| TRIM0 | metal3 | 0 | 241.285 | 1.0 | 242.285 |
-| PDB | metal3 | 316.7 | 50.905 | 317.7 | 51.905 |
-| NB | metal3 | 316.7 | 80.875 | 317.7 | 81.875 |
-| PB | metal3 | 316.7 | 108.435 | 317.7 | 109.435 |
-| CLAMPB | metal3 | 316.7 | 114.165 | 317.7 | 115.165 |
-| CLAMP | metal3 | 316.7 | 122.305 | 317.7 | 123.305 |
-| NC | metal3 | 316.7 | 350.795 | 317.7 | 351.795 |
-| PC | metal3 | 316.7 | 393.175 | 317.7 | 394.175 |
+| IBIAS | metal3 | 0 | 193.655 | 1.0 | 194.655 |
+| PD | metal3 | 0 | 205.375 | 1.0 | 206.375 |
+| TRIM2 | metal3 | 0 | 221.595 | 1.0 | 222.595 |
+| TRIM1 | metal3 | 0 | 235.565 | 1.0 | 236.565 |
+| TRIM0 | metal3 | 0 | 255.535 | 1.0 | 256.535 |
+| PDB | metal3 | 316.7 | 53.155 | 317.7 | 54.155 |
+| NB | metal3 | 316.7 | 84.625 | 317.7 | 85.625 |
+| PB | metal3 | 316.7 | 113.685 | 317.7 | 114.685 |
+| CLAMPB | metal3 | 316.7 | 119.415 | 317.7 | 120.415 |
+| CLAMP | metal3 | 316.7 | 129.055 | 317.7 | 130.055 |
+| NC | metal3 | 316.7 | 372.545 | 317.7 | 373.545 |
+| PC | metal3 | 316.7 | 417.925 | 317.7 | 418.925 |
 
 The inputs enter the spine on metal3 from the west edge. Each output leaves east from one of its own tracks, which runs on to a metal2 column of its own beyond the rows and turns into a row band, so no output wire crosses the block. The pin positions follow the rows and move when the script changes.
 
@@ -114,5 +114,4 @@ tests/faults/trim_cascode_gate.patch enters the cascode of the fourteenth fixed 
 
 ## Open points
 
-- bias_polarity with the drawn tree reads 1.0160 at ff_hot against its limit of 1.02, and has not been run with mismatch. The release error of the NB and PB lines should be made less sensitive to the line loads before the macro relies on it.
-- The macro configuration still simulates the bias tree as a schematic. It needs a layout key for okestag_bias.
+- bias_polarity with the drawn tree has not been run with mismatch. The table above is from the floor plan before NBD and PBD were shielded, when it read up to 1.0160. With the shields it reads 1.0012, 1.0011 and 1.0041 at tt, ss_cold and ff_hot ("Bias lines parted from disturbed diodes in the drawn tree").

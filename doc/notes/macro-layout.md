@@ -8,7 +8,7 @@ The bias tree stands west of the core with its south edge level with the core's,
 
 | block | size (um) | position of its lower left corner in the macro (um) |
 |---|---|---|
-| okestag_bias | 317.7 x 399.3 | (2.4, 2.0) |
+| okestag_bias | 317.7 x 424.0 | (2.4, 2.0) |
 | okestag_core | 706.6 x 300.8 | (351.7, 2.0) |
 | okestag_buffer | 82.7 x 47.0 | (354.1, 311.8), mirrored east to west |
 
@@ -34,11 +34,11 @@ Three nets leave the channel:
 | VCM | metal4 | south | x = 341.2 to 342.0 |
 | OUT | metal4 | south | x = 343.2 to 344.0 |
 | IN | metal4 | south | x = 347.2 to 348.0 |
-| IBIAS | metal3 | west | y = 184.51 to 185.31 |
-| PD | metal3 | west | y = 196.23 to 197.03 |
-| TRIM2 | metal3 | west | y = 210.95 to 211.75 |
-| TRIM1 | metal3 | west | y = 224.92 to 225.72 |
-| TRIM0 | metal3 | west | y = 243.39 to 244.19 |
+| IBIAS | metal3 | west | y = 195.76 to 196.56 |
+| PD | metal3 | west | y = 207.48 to 208.28 |
+| TRIM2 | metal3 | west | y = 223.70 to 224.50 |
+| TRIM1 | metal3 | west | y = 237.67 to 238.47 |
+| TRIM0 | metal3 | west | y = 257.64 to 258.44 |
 
 ## Failures met
 
