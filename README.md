@@ -100,9 +100,9 @@ Each drawn block and the macro have a sign-off of their own, which requires zero
 | run | cell | area (um2) | row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `signoff run signoff/okestag_core.toml` | okestag_core | 2.13e5 | f0 of the core, Hz | 992.4 | 850.2 | 1168.6 |
-| `signoff run signoff/okestag_bias.toml` | okestag_bias | 1.27e5 | unit source over sink current at mid code | 0.999 | 1.000 | 1.000 |
+| `signoff run signoff/okestag_bias.toml` | okestag_bias | 1.35e5 | unit source over sink current at mid code | 0.999 | 1.000 | 1.000 |
 | `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 3.89e3 | phase margin into 2 pF, deg | 84.9 | 85.3 | 84.6 |
-| `signoff run signoff/okestag_macro.toml` | okestag | 4.26e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+| `signoff run signoff/okestag_macro.toml` | okestag | 4.52e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
 
 The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro (benches/antenna.py), and counts no violation on any of them. The bench stops unless the macro's GDS that it checks holds as many devices as the extracted netlist that signoff hands it. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
 
