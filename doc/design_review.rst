@@ -168,7 +168,7 @@ The signed-off macro was then read as a chip team would at its design review: th
      - Only the core was drawn. The bias tree and the buffer were schematics, so the macro could not be placed on a chip, MZNBL's body sat on NBD with no isolated well, and no antenna rule was checked anywhere.
      - minor
      - Both blocks are drawn by their own Magic scripts, the reference and trim sets as one common-centroid array with end dummies, and the buffer's pair and load as cross-coupled rows. MZNBL sits in a p-well isolated by a deep n-well. layout/okestag.tcl places and wires the three blocks and brings every port to the edge. Magic's antenna check with the kit's rules runs on each block and on the macro.
-     - The configurations okestag_bias, okestag_buffer and okestag_macro (DRC clean in Magic and KLayout, LVS match): ip_ratio 0.999 to 1.000, phase margin 84.6 to 85.3 deg, and the whole macro's gain at f0 after PD release MAC_RANGE dB, every figure extracted. Rows antenna_core, antenna_bias, antenna_buffer and antenna_macro count no violation. Every row of okestag.toml now simulates the three blocks extracted. MZNBL with its body on VSS was tried and drained NB through its drain junction (trim_low 0.839, doc/notes/bias-layout.md).
+     - The configurations okestag_bias, okestag_buffer and okestag_macro (DRC clean in Magic and KLayout, LVS match): ip_ratio 0.999 to 1.000, phase margin 84.6 to 85.3 deg, and the whole macro's gain at f0 after PD release -0.18 to -0.27 dB, every figure extracted. Rows antenna_core, antenna_bias, antenna_buffer and antenna_macro count no violation. Every row of okestag.toml now simulates the three blocks extracted. MZNBL with its body on VSS was tried and drained NB through its drain junction (trim_low 0.839, doc/notes/bias-layout.md).
    * - G8
      - Q 1.84 with 0 dB at f0 needs the section peaks to multiply to 2.17, and gm1 was bound by VCM, which took FCS1's follower signal current.
      - major

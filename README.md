@@ -26,43 +26,43 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 | row | limit | unit | tt | ss_cold | ff_hot | mismatch, 30 samples | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | f0 | at least 800, at most 1250 | Hz | 992.1 | 849.9 | 1168 |  | extracted | met |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 976.8 to 1007 at tt | extracted | met |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 970.2 to 1004 at tt | extracted | met |
 | f0_stretch | at least 900, at most 1100 | Hz | 992.1 | 849.9 | 1168 |  | extracted | missed (stretch) |
 | bandwidth | at least 600, at most 1050 | Hz | 779.2 | 676.5 | 901.7 |  | extracted | met |
 | noise | at most 200 | uV rms | 63.2 | 59.53 | 69.68 |  | extracted | met |
-| thd | at most 3 | % | 1.568 | 1.66 | 1.684 |  | extracted | met |
+| thd | at most 3 | % | 1.633 | 1.746 | 1.751 |  | extracted | met |
 | wake | at most 5 | ms | 2.016 | 2.353 | 1.712 |  | extracted | met |
-| function_typical | at least -1.5, at most 1.5 | dB | -0.3058 |  |  |  | extracted | met |
-| function | at least -3, at most 3 | dB | -0.3058 | -0.4737 | -0.5646 |  | extracted | met |
+| function_typical | at least -1.5, at most 1.5 | dB | -0.3002 |  |  |  | extracted | met |
+| function | at least -3, at most 3 | dB | -0.3002 | -0.4468 | -0.3367 |  | extracted | met |
 | power | at most 1.1 | uW | 0.4012 |  |  |  | extracted | met |
 | pd_current | at most 10 | nA |  |  | 0.5944 |  | extracted | met |
 | buffer_stability | at least 60 | deg | 85.47 | 85.96 | 84.94 |  | extracted | met |
-| model_f0 | at most 5 | % | 0.186 | 0.2061 | 0.06591 |  | model | met |
+| model_f0 | at most 5 | % | 0.1847 | 0.207 | 0.0642 |  | model | met |
 | quad_vds | at least 0.15 | V | 0.3517 | 0.4305 | 0.167 |  | extracted | met |
 | source_headroom | at least 0.3 | V | 0.4967 | 0.3039 | 0.6264 |  | extracted | met |
 | vcm_ripple | at most 2 | % | 0.1056 | 0.08231 | 0.1335 |  | extracted | met |
-| fcs_ratio | at most 2 | % | 2.345e-09 | 3.267e-09 | 0 |  | slice schematic | met |
-| bias_polarity | at least 0.98, at most 1.02 |  | 1.011 | 1.01 | 1.016 |  | extracted | met |
-| bias_ready | at least 0.15, at most 1 | ms | 0.6413 | 0.866 | 0.4318 |  | extracted | met |
-| bias_lag | at most 0.05 | ms | 0.03566 | 0.007219 | 0.02333 |  | extracted | met |
+| fcs_ratio | at most 2 | % | 8.161e-09 | 2.85e-09 | 0 |  | slice schematic | met |
+| bias_polarity | at least 0.98, at most 1.02 |  | 1.001 | 1.001 | 1.004 |  | extracted | met |
+| bias_ready | at least 0.15, at most 1 | ms | 0.6465 | 0.875 | 0.4322 |  | extracted | met |
+| bias_lag | at most 0.05 | ms | 0.03353 | 0.001492 | 0.02195 |  | extracted | met |
 | trim_low | at least 0.77, at most 0.786 |  | 0.7784 | 0.7783 | 0.7803 |  | extracted | met |
 | trim_high | at least 1.155, at most 1.178 |  | 1.166 | 1.166 | 1.165 |  | extracted | met |
-| gain_f0 | at least -0.5, at most 0.5 | dB | -0.1956 | -0.2711 | -0.2391 |  | extracted | met |
-| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.157 at tt; sigma 0.1688 at ss_cold; sigma 0.1415 at ff_hot | extracted | met |
-| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.008053 at tt | extracted | met |
-| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 836 to 863.8 at ss_cold; 1152 to 1184 at ff_hot | extracted | met |
+| gain_f0 | at least -0.5, at most 0.5 | dB | -0.1956 | -0.271 | -0.2391 |  | extracted | met |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.205 at tt; sigma 0.2204 at ss_cold; sigma 0.1812 at ff_hot | extracted | met |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007352 at tt | extracted | met |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 830.5 to 860.9 at ss_cold; 1146 to 1181 at ff_hot | extracted | met |
 | q_section_a | at least 1.75, at most 1.93 |  | 1.841 | 1.849 | 1.809 |  | extracted | met |
 | q_section_b | at least 1.75, at most 1.93 |  | 1.846 | 1.857 | 1.802 |  | extracted | met |
 | section_spacing | at least 1.73, at most 1.84 |  | 1.78 | 1.791 | 1.767 |  | extracted | met |
 | skirt_low | at least 11 | dB | 11.44 | 11.33 | 11.52 |  | extracted | met |
 | skirt_high | at least 11 | dB | 11.46 | 11.35 | 11.49 |  | extracted | met |
-| thd_stretch | at most 1 | % | 1.568 | 1.66 | 1.684 |  | extracted | missed (stretch) |
+| thd_stretch | at most 1 | % | 1.633 | 1.746 | 1.751 |  | extracted | missed (stretch) |
 
 The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.33, nP 2.08 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
 Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.27 and -0.20 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
 
-The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.68 % at most). Power passes its budget at 0.40 uW at tt, still well inside the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
+The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.75 % at most). Power passes its budget at 0.40 uW at tt, still well inside the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
 
 f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run before the bias tree and buffer were drawn (core extracted), rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 
@@ -75,7 +75,9 @@ The crossings of the specification's ranges were run once outside CI with `make 
 | ss 1.62 V 0 C, low MIM | 1056.3 | 817.1 | 1.84, 1.82 | 11.56 | -0.09 | 1.71 | 1.89 | 85.9 | 0.430 | 0.304 | 0.12 | 0.839 | 0.007 | 0.995 |
 | ff 1.98 V 70 C, high MIM | 940.5 | 746.7 | 1.82, 1.83 | 11.26 | -0.38 | 1.50 | 2.13 | 86.6 | 0.167 | 0.626 | 0.10 | 0.476 | 0.017 | 1.006 |
 
-The last run ended in SIGNOFF PASS, and signoff/pending, which CI prints, is empty.
+The tone bench reads the gain at f0 after PD release 0.10 to 0.18 dB below the AC analysis (-0.30, -0.45 and -0.34 dB against -0.20, -0.27 and -0.24 dB at tt, ss_cold and ff_hot). When bias-ready opens the pseudo-resistor bypass, NB and PB keep the level that their diode lines have at that moment, and at ff_hot the drawn tree parts PB 3.0 mV low and NB 2.1 mV high from diodes that have not yet settled (doc/notes/bias-line-drawn.md). The whole drawn macro, extracted flat, gives -0.18, -0.25 and -0.27 dB on the same bench.
+
+The last run, on a clean clone, ended in SIGNOFF PASS for all five configurations, and signoff/pending, which CI prints, is empty.
 
 ![response at the three corners](doc/plots/response.png)
 
@@ -102,7 +104,7 @@ Each drawn block and the macro have a sign-off of their own, which requires zero
 | `signoff run signoff/okestag_core.toml` | okestag_core | 2.13e5 | f0 of the core, Hz | 992.4 | 850.2 | 1168.6 |
 | `signoff run signoff/okestag_bias.toml` | okestag_bias | 1.35e5 | unit source over sink current at mid code | 0.999 | 1.000 | 1.000 |
 | `signoff run signoff/okestag_buffer.toml` | okestag_buffer | 3.89e3 | phase margin into 2 pF, deg | 84.9 | 85.3 | 84.6 |
-| `signoff run signoff/okestag_macro.toml` | okestag | 4.52e5 | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+| `signoff run signoff/okestag_macro.toml` | okestag | 4.52e5 | gain at f0 after PD release, dB | -0.18 | -0.25 | -0.27 |
 
 The macro's configuration also runs the kit's antenna rules in Magic on each block and on the macro (benches/antenna.py), and counts no violation on any of them. The bench stops unless the macro's GDS that it checks holds as many devices as the extracted netlist that signoff hands it. Each configuration with a layout fault applies it to a copy and requires it to be caught: one slice's PMOS quad well tied to VDD in the core's script (LVS of the core), and one fixed trim cascode of set A with its gate on CG2 in the bias tree's script (LVS of the bias tree).
 

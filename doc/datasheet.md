@@ -175,7 +175,7 @@ Each block and the macro have their own sign-off, which requires zero DRC errors
 | okestag_core | okestag_core | f0 of the core, Hz | 992.4 | 850.2 | 1168.6 |
 | okestag_bias | okestag_bias | unit source over sink current at mid code | 0.999 | 1.000 | 1.000 |
 | okestag_buffer | okestag_buffer | phase margin into 2 pF, deg | 84.9 | 85.3 | 84.6 |
-| okestag_macro | okestag | gain at f0 after PD release, dB | MAC_TT | MAC_SS | MAC_FF |
+| okestag_macro | okestag | gain at f0 after PD release, dB | -0.18 | -0.25 | -0.27 |
 
 Magic's antenna check, with the kit's rules, finds no violation on any of the three blocks or on the macro (rows antenna_core, antenna_bias, antenna_buffer and antenna_macro of okestag_macro).
 

@@ -85,7 +85,8 @@ The tone bench at ff_hot reads gain_db -0.337 dB against -0.239 dB from the AC b
 - The bypass still opens 0.3 us after CLAMP falls, while the landing units leave PBD. Opening it after the diodes have settled from that kick would remove the last dependence on the switching edges, but it needs a delay the tree does not have.
 - bias_lag at ff_cold_low reads 0.0484 ms against its 0.05 ms limit (0.0357 ms with the schematic tree, from the same command with `--schematic`).
 - After the change the tone bench reads the gain at f0 0.105 dB below the AC bench at tt (-0.300 against -0.196 dB) and 0.176 dB below it at ss_cold (-0.447 against -0.271 dB). These differences have not been traced.
-- The tree has not been run with mismatch since the change, and the macro's own sign-off has not been rerun with the taller block.
+- The landing units tie PBD half to NB until release, so a slip in trim set A shows on bias_polarity at 2.9 ms at about half its final size. With set A typed with 13 fixed units (the planted fault trim_set_a_13), the clean clone's sign-off run read bias_polarity 0.975, 0.976 and 0.973 at tt, ss_cold and ff_hot, about 2.7 % under the design's figures against the 5.6 % that 17/18 gives in an operating point. The fault is caught, with 0.4 to 0.7 % in hand below the 0.98 limit.
+- The tree has not been run with mismatch since the change. The macro's own sign-off passed with the taller block on the clean clone (gain at f0 after PD release -0.18, -0.25 and -0.27 dB at tt, ss_cold and ff_hot).
 
 ## Runs
 
