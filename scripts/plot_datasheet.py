@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draw the datasheet's curves from the raw files of a sign-off run (default build/signoff/okestag/spec),
-with the schematic core's response from a `signoff sim --schematic` run of the ac bench (default build/schematic/ac/spec)."""
+with the schematics' response from a `signoff sim --schematic` run of the ac bench (default build/schematic/ac/spec)."""
 import os
 import sys
 
@@ -47,7 +47,7 @@ axes.axvline(1.0, color="k", lw=0.6, ls="--")
 axes.set_xlim(0, 10)
 axes.set_xlabel("time (ms), PD falls at 1 ms")
 axes.set_ylabel("OUT, mV from its settled mean")
-axes.set_title("30 mVpp tone at f0 through wake-up, core extracted")
+axes.set_title("30 mVpp tone at f0 through wake-up, every block extracted")
 axes.grid(True, alpha=0.3)
 axes.legend()
 figure.tight_layout()

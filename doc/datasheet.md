@@ -59,42 +59,42 @@ The bias bench holds the unit current at 0.778 and 1.166 of mid code at every co
 
 Every row below is at mid trim code 100, before trim, with IBIAS from an ideal PTAT source of 10 nA at 27 C and VCM through 50 kOhm. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high MIM capacitance) and ff_hot (1.98 V, 70 C, low MIM capacitance). min and max are over the three corners, typ is tt, and the mismatch column gives the 30-sample fixed-seed runs.
 
-The first group of columns is the macro as it will be built. Every block (the filter core, the bias tree and the buffer) is the netlist that Magic extracts from its drawn layout, capacitance only, in the mismatch runs too. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches on the blocks' schematics, which have no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic runs about 5.6 % high in f0 with its sections' Q about 2 to 4 % high, and may miss rows that the extracted macro meets. Those misses are not judged, since the sign-off simulates the extracted blocks. Rows marked "as left, schematic" come from the fcs bench, which simulates one slice's schematic alone, and model_f0 from the model.
+The first group of columns is the macro as it will be built. Every block (the filter core, the bias tree and the buffer) is the netlist that Magic extracts from its drawn layout, capacitance only, in the mismatch runs too. These figures come from `signoff run signoff/okestag.toml`. The schematic columns repeat the benches on the blocks' schematics, which have no wire or well loads, with `make schematic` (`signoff sim signoff/okestag.toml BENCH --schematic`). The capacitors are sized against the extracted core, so the schematic runs about 5.6 % high in f0 with its sections' Q about 2 to 4 % high, and misses f0_extremes at ff_hot (1263 Hz), q_section_b at ss_cold (1.94) and gain_f0 at ff_hot (-0.502 dB). Those misses are not judged, since the sign-off simulates the extracted blocks. Rows marked "as left, schematic" come from the fcs bench, which simulates one slice's schematic alone, and model_f0 from the model.
 
 | row | limit | unit | min | typ | max | mismatch | schematic min | typ | max | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0 | at least 800, at most 1250 | Hz | 850.2 | 992.4 | 1169 |  | 892.7 | 1048 | 1242 |  |
-| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 982.7 to 1008 at tt |  |  |  | 1029 to 1067 at tt |
-| f0_stretch | at least 900, at most 1100 | Hz | 850.2 | 992.4 | 1169 |  | 892.7 | 1048 | 1242 |  |
-| bandwidth | at least 600, at most 1050 | Hz | 676.4 | 779.3 | 901.7 |  | 733.1 | 853.6 | 1002 |  |
-| noise | at most 200 | uV rms | 59.12 | 63.06 | 69.67 |  | 61.31 | 65.97 | 73.55 |  |
-| thd | at most 3 | % | 1.522 | 1.583 | 1.672 |  | 1.471 | 1.499 | 1.592 |  |
-| wake | at most 5 | ms | 1.711 | 2.016 | 2.352 |  | 1.61 | 1.909 | 2.24 |  |
-| function_typical | at least -1.5, at most 1.5 | dB | -0.2641 | -0.2641 | -0.2641 |  | -0.4895 | -0.4895 | -0.4895 |  |
-| function | at least -3, at most 3 | dB | -0.3453 | -0.2641 | -0.2641 |  | -0.6085 | -0.4895 | -0.4893 |  |
-| power | at most 1.1 | uW | 0.4026 | 0.4026 | 0.4026 |  | 0.4026 | 0.4026 | 0.4026 |  |
-| pd_current | at most 10 | nA | 0.5741 |  | 0.5741 |  | 0.5056 |  | 0.5056 |  |
-| buffer_stability | at least 60 | deg | 85.8 | 86.26 | 86.69 |  | 85.8 | 86.26 | 86.69 |  |
-| model_f0 | at most 5 | % | 0.06161 | 0.1801 | 0.2015 |  | as left, model |  |  |  |
+| f0 | at least 800, at most 1250 | Hz | 849.9 | 992.1 | 1168 |  | 892.7 | 1048 | 1242 |  |
+| f0_mismatch | at least 800, at most 1250 | Hz |  |  |  | 970.2 to 1004 at tt |  |  |  | 1029 to 1067 at tt |
+| f0_stretch | at least 900, at most 1100 | Hz | 849.9 | 992.1 | 1168 |  | 892.7 | 1048 | 1242 |  |
+| bandwidth | at least 600, at most 1050 | Hz | 676.5 | 779.2 | 901.7 |  | 733.2 | 853.8 | 1002 |  |
+| noise | at most 200 | uV rms | 59.53 | 63.2 | 69.68 |  | 61.32 | 65.98 | 73.57 |  |
+| thd | at most 3 | % | 1.633 | 1.633 | 1.751 |  | 1.47 | 1.492 | 1.593 |  |
+| wake | at most 5 | ms | 1.712 | 2.016 | 2.353 |  | 1.61 | 1.909 | 2.24 |  |
+| function_typical | at least -1.5, at most 1.5 | dB | -0.3002 | -0.3002 | -0.3002 |  | -0.5346 | -0.5346 | -0.5346 |  |
+| function | at least -3, at most 3 | dB | -0.4468 | -0.3002 | -0.3002 |  | -0.6836 | -0.5346 | -0.4992 |  |
+| power | at most 1.1 | uW | 0.4012 | 0.4012 | 0.4012 |  | 0.4026 | 0.4026 | 0.4026 |  |
+| pd_current | at most 10 | nA | 0.5944 |  | 0.5944 |  | 0.5056 |  | 0.5056 |  |
+| buffer_stability | at least 60 | deg | 84.94 | 85.47 | 85.96 |  | 85.83 | 86.28 | 86.71 |  |
+| model_f0 | at most 5 | % | 0.0642 | 0.1847 | 0.207 |  | as left, model |  |  |  |
 | quad_vds | at least 0.15 | V | 0.167 | 0.3517 | 0.4305 |  | 0.167 | 0.3517 | 0.4305 |  |
 | source_headroom | at least 0.3 | V | 0.3039 | 0.4967 | 0.6264 |  | 0.3039 | 0.4967 | 0.6264 |  |
-| vcm_ripple | at most 2 | % | 0.08226 | 0.1056 | 0.1335 |  | 0.02171 | 0.02469 | 0.02878 |  |
-| fcs_ratio | at most 2 | % | 1.791e-09 | 3.927e-09 | 2.43e-08 |  | as left, schematic |  |  |  |
-| bias_polarity | at least 0.98, at most 1.02 |  | 0.9948 | 1.001 | 1.006 |  | as left, schematic |  |  |  |
-| bias_ready | at least 0.15, at most 1 | ms | 0.4755 | 0.6524 | 0.8391 |  | as left, schematic |  |  |  |
-| bias_lag | at most 0.05 | ms | 0.007054 | 0.01551 | 0.01682 |  | as left, schematic |  |  |  |
-| trim_low | at least 0.77, at most 0.786 |  | 0.7783 | 0.7784 | 0.7803 |  | as left, schematic |  |  |  |
-| trim_high | at least 1.155, at most 1.178 |  | 1.165 | 1.166 | 1.166 |  | as left, schematic |  |  |  |
-| gain_f0 | at least -0.5, at most 0.5 | dB | -0.2527 | -0.1779 | -0.1779 |  | -0.5009 | -0.4307 | -0.4307 |  |
-| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.1899 at tt; sigma 0.2054 at ss_cold; sigma 0.1702 at ff_hot |  |  |  | sigma 0.1932 at tt; sigma 0.2082 at ss_cold; sigma 0.1756 at ff_hot |
-| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007268 at tt |  |  |  | sigma/mean 0.008466 at tt |
-| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 841.3 to 865.1 at ss_cold; 1158 to 1185 at ff_hot |  |  |  | 876.3 to 911.1 at ss_cold; 1223 to 1263 at ff_hot |
-| q_section_a | at least 1.75, at most 1.93 |  | 1.809 | 1.841 | 1.848 |  | 1.857 | 1.881 | 1.894 |  |
-| q_section_b | at least 1.75, at most 1.93 |  | 1.804 | 1.848 | 1.859 |  | 1.902 | 1.926 | 1.942 |  |
-| section_spacing | at least 1.73, at most 1.84 |  | 1.767 | 1.78 | 1.79 |  | 1.809 | 1.819 | 1.826 |  |
-| skirt_low | at least 11 | dB | 11.34 | 11.45 | 11.52 |  | 11.05 | 11.14 | 11.19 |  |
-| skirt_high | at least 11 | dB | 11.36 | 11.47 | 11.5 |  | 11.17 | 11.26 | 11.3 |  |
-| thd_stretch | at most 1 | % | 1.522 | 1.583 | 1.672 |  | 1.471 | 1.499 | 1.592 |  |
+| vcm_ripple | at most 2 | % | 0.08231 | 0.1056 | 0.1335 |  | 0.02171 | 0.02468 | 0.02878 |  |
+| fcs_ratio | at most 2 | % | 0 | 8.161e-09 | 8.161e-09 |  | as left, slice schematic |  |  |  |
+| bias_polarity | at least 0.98, at most 1.02 |  | 1.001 | 1.001 | 1.004 |  | 0.9951 | 1.001 | 1.007 |  |
+| bias_ready | at least 0.15, at most 1 | ms | 0.4322 | 0.6465 | 0.875 |  | 0.4769 | 0.6504 | 0.836 |  |
+| bias_lag | at most 0.05 | ms | 0.001492 | 0.03353 | 0.03353 |  | 0.008409 | 0.01464 | 0.01633 |  |
+| trim_low | at least 0.77, at most 0.786 |  | 0.7783 | 0.7784 | 0.7803 |  | 0.7783 | 0.7784 | 0.7803 |  |
+| trim_high | at least 1.155, at most 1.178 |  | 1.165 | 1.166 | 1.166 |  | 1.165 | 1.166 | 1.166 |  |
+| gain_f0 | at least -0.5, at most 0.5 | dB | -0.271 | -0.1956 | -0.1956 |  | -0.5022 | -0.4319 | -0.4319 |  |
+| gain_f0_sigma | at most 0.25 | dB |  |  |  | sigma 0.205 at tt; sigma 0.2204 at ss_cold; sigma 0.1812 at ff_hot |  |  |  | sigma 0.1932 at tt; sigma 0.2082 at ss_cold; sigma 0.1756 at ff_hot |
+| f0_sigma | at most 0.012 |  |  |  |  | sigma/mean 0.007352 at tt |  |  |  | sigma/mean 0.008468 at tt |
+| f0_extremes | at least 800, at most 1250 | Hz |  |  |  | 830.5 to 860.9 at ss_cold; 1146 to 1181 at ff_hot |  |  |  | 876.3 to 911.2 at ss_cold; 1223 to 1263 at ff_hot |
+| q_section_a | at least 1.75, at most 1.93 |  | 1.809 | 1.841 | 1.849 |  | 1.857 | 1.881 | 1.894 |  |
+| q_section_b | at least 1.75, at most 1.93 |  | 1.802 | 1.846 | 1.857 |  | 1.901 | 1.926 | 1.942 |  |
+| section_spacing | at least 1.73, at most 1.84 |  | 1.767 | 1.78 | 1.791 |  | 1.809 | 1.819 | 1.826 |  |
+| skirt_low | at least 11 | dB | 11.33 | 11.44 | 11.52 |  | 11.05 | 11.14 | 11.19 |  |
+| skirt_high | at least 11 | dB | 11.35 | 11.46 | 11.49 |  | 11.17 | 11.26 | 11.29 |  |
+| thd_stretch | at most 1 | % | 1.633 | 1.633 | 1.751 |  | 1.47 | 1.492 | 1.593 |  |
 
 f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and one trim step brings either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
 
