@@ -34,7 +34,7 @@ Each section is one voltage differencing transconductance amplifier (VDTA) with 
 
 ## Power-down sequence
 
-While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. Because the PB line carries 37 units of the core, a wake boost sinks extra current from its diode as NB comes up, until a comparator on the PB diode sees the line near its final level, and a second diode pair joins PB's diode until bias-ready. A unit source ramps a MOS capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, 0.48 to 0.84 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
+While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. Because the PB line carries 37 units of the core, a wake boost sinks extra current from its diode as NB comes up, until a comparator on the PB diode sees the line near its final level, and a second diode pair joins PB's diode until bias-ready. A unit source ramps a MOS capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, 0.43 to 0.88 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
 
 ## Trim
 
@@ -51,7 +51,7 @@ The master current is IBIAS (14 + code)/18, and every slice current moves with i
 | 110 | 1.111 | 1104.1 Hz | |
 | 111 | 1.167 | 1159.1 Hz | 1144.6 Hz |
 
-The bias bench holds the unit current at 0.778 and 1.166 of mid code at every corner (rows trim_low and trim_high), and 2.48 nA at mid code at tt. The transistors move f0 a little less than the current, because the slope factor of the PMOS quads rises with current, so the model reads 1.6 % low at 000 and 1.3 % high at 111. These come from `make trim-sweep` (doc/sweeps/trim.csv), which also runs the transistors' ac bench at tt at codes 000 and 111. The mid-code transistor point is the sign-off run.
+The bias bench holds the unit current at 0.778 and 1.166 of mid code at every corner (rows trim_low and trim_high), and 2.50 nA at mid code at tt. The transistors move f0 a little less than the current, because the slope factor of the PMOS quads rises with current, so the model reads 1.6 % low at 000 and 1.3 % high at 111. These come from `make trim-sweep` (doc/sweeps/trim.csv), which also runs the transistors' ac bench at tt at codes 000 and 111. The mid-code transistor point is the sign-off run.
 
 ![f0 against trim code](plots/trim.png)
 
