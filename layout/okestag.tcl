@@ -163,6 +163,7 @@ foreach {net list} $ends {
 set y [expr {$cy1 + 4.0}]
 stub CLAMP $track(CLAMP) [expr {$cx1 + 2.3}] $y
 via via3 [expr {$cx1 + 2.3}] $y
+# the vias land inside the clamp lines' short metal2 strips, whose labels sit near one end
 lassign [at okestag_core CLAMP] px py
 set py [expr {$py + 0.9}]
 rect m4 [expr {$cx1 + 1.9}] [expr {$py - 0.4}] [expr {$cx1 + 2.7}] [expr {$y + 0.4}]
@@ -206,6 +207,7 @@ stub VDD $trunk(VDD) $trunk(VDD) $y
 foreach type {via1 via2 via3} {
     via $type $trunk(VDD) $y
 }
+# the core's VSS is the metal3 plate under its capacitor arrays, which reaches its west edge
 set y -8.0
 stub VSS $trunk(VSS) 1.0 $y
 via via3 $trunk(VSS) $y
