@@ -66,14 +66,14 @@ The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.
 
 f0 follows IBIAS nearly in proportion, because the slices run in weak inversion, where gm = I/(n UT). The ac deck of the sign-off run before the bias tree and buffer were drawn (core extracted), rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz, so f0 goes as IBIAS to the power 0.93. The spread of the chip's own reference therefore adds to the spread in the table, which the benches' ideal reference leaves out.
 
-The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, no mismatch), before the bias tree and the buffer were drawn, so with the core extracted and those two blocks as schematics. Every row of those benches holds at all four, the THD stretch goal aside. The tone bench's gain at f0 reads -0.31, -0.19, -0.10 and -0.55 dB there, in the order of the table.
+The crossings of the specification's ranges were run once outside CI with `make crossings` (each block's shortest bench, every block extracted, no mismatch). Every row of those benches holds at all four, the THD stretch goal aside, though bias_lag at ff 1.62 V 0 C keeps only 3 % in hand (0.0484 ms against 0.05 ms). The tone bench's gain at f0 reads -0.40, -0.27, -0.26 and -0.50 dB there, in the order of the table.
 
 | corner | f0 (Hz) | bandwidth (Hz) | Q of A, B | least skirt (dB) | gain at f0 (dB) | THD (%) | wake-up (ms) | phase margin (deg) | least quad VDS (V) | source headroom (V) | VCM ripple (%) | bias ready (ms) | bias lag (ms) | source/sink |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss 1.62 V 70 C, high MIM | 912.3 | 724.0 | 1.85, 1.85 | 11.35 | -0.26 | 1.25 | 2.19 | 86.7 | 0.380 | 0.426 | 0.09 | 0.597 | 0.003 | 0.996 |
-| ff 1.62 V 0 C, low MIM | 1065.2 | 823.7 | 1.83, 1.83 | 11.56 | -0.09 | 1.81 | 1.88 | 86.0 | 0.303 | 0.423 | 0.12 | 0.783 | 0.036 | 1.001 |
-| ss 1.62 V 0 C, low MIM | 1056.3 | 817.1 | 1.84, 1.82 | 11.56 | -0.09 | 1.71 | 1.89 | 85.9 | 0.430 | 0.304 | 0.12 | 0.839 | 0.007 | 0.995 |
-| ff 1.98 V 70 C, high MIM | 940.5 | 746.7 | 1.82, 1.83 | 11.26 | -0.38 | 1.50 | 2.13 | 86.6 | 0.167 | 0.626 | 0.10 | 0.476 | 0.017 | 1.006 |
+| ss 1.62 V 70 C, high MIM | 912.1 | 724.1 | 1.85, 1.85 | 11.35 | -0.40 | 1.34 | 2.19 | 85.9 | 0.380 | 0.426 | 0.09 | 0.597 | 0.002 | 1.002 |
+| ff 1.62 V 0 C, low MIM | 1064.9 | 823.6 | 1.83, 1.83 | 11.55 | -0.27 | 1.84 | 1.88 | 85.2 | 0.303 | 0.423 | 0.12 | 0.798 | 0.048 | 1.002 |
+| ss 1.62 V 0 C, low MIM | 1056.1 | 817.1 | 1.84, 1.82 | 11.55 | -0.26 | 1.78 | 1.89 | 85.1 | 0.430 | 0.304 | 0.12 | 0.875 | 0.001 | 1.001 |
+| ff 1.98 V 70 C, high MIM | 940.3 | 746.7 | 1.82, 1.83 | 11.26 | -0.50 | 1.74 | 2.13 | 85.9 | 0.167 | 0.626 | 0.10 | 0.432 | 0.022 | 1.004 |
 
 The tone bench reads the gain at f0 after PD release 0.10 to 0.18 dB below the AC analysis (-0.30, -0.45 and -0.34 dB against -0.20, -0.27 and -0.24 dB at tt, ss_cold and ff_hot). When bias-ready opens the pseudo-resistor bypass, NB and PB keep the level that their diode lines have at that moment, and at ff_hot the drawn tree parts PB 3.0 mV low and NB 2.1 mV high from diodes that have not yet settled (doc/notes/bias-line-drawn.md). The whole drawn macro, extracted flat, gives -0.18, -0.25 and -0.27 dB on the same bench.
 
