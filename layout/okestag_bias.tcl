@@ -233,6 +233,24 @@ proc names {prefix from to} {
 # ramp and gate nodes kept short at the rows' west ends; then the rest of the logic, the nmos lines,
 # the unit arrays, and the pmos lines under the VDD rail. A row is its kind and items, and rows in
 # one stack share their column widths
+# a feeder stack: its mirror row under its cascode row, a tap after every four units and every group
+proc feeder_rows {kind tap groups} {
+    foreach level {M C} {
+        set items tap:$tap
+        foreach {prefix count} $groups {
+            foreach unit [names XM$prefix$level 1 $count] k [lsearch -all [names x 1 $count] *] {
+                if {$k > 0 && $k % 4 == 0} {
+                    lappend items tap:$tap
+                }
+                lappend items $unit
+            }
+            lappend items tap:$tap
+        }
+        set rows($level) [list $kind $items]
+    }
+    return [list $rows(M) $rows(C)]
+}
+
 set stacks {}
 lappend stacks [list [list n [concat tap:VSS XMWD XMWGN1 XMWGN2 tap:VSS XMPBQ1 XMPBQ XMPBQS XMPBR XMPBG4 XMPBG3 \
     XMPBS XMPBK tap:VSS XMRNC1 XMRNM1 tap:VSS XMRST [names XMVN 1 4] tap:VSS [names XMDN 1 5] tap:VSS]]]
@@ -246,41 +264,14 @@ lappend stacks [list [list p [concat tap:VDD XMIPP XMIXP XMT2AP XMT2BP XMT1AP XM
     XMG2P XMG1P XMG0P XMSWP XMUPB XMUPC XMUPM XMCP tap:VDD [names XMGP 1 4] tap:VDD \
     gap tap:NBD XMFNA XMFNB XMFNS tap:NBD gap tap:PBD XMFPA XMFPB XMFPS tap:PBD]]]
 lappend stacks [list [list n [concat tap:VSS [names XMGN 1 9] tap:VSS [names XMGNB 1 9] tap:VSS]]]
-foreach {first second} {NB {} FP NW} {
-    foreach level {M C} {
-        set items tap:VSS
-        foreach prefix [concat $first $second] count [expr {$second eq "" ? 12 : {8 4}}] {
-            foreach unit [names XM$prefix$level 1 $count] k [lsearch -all [names x 1 $count] *] {
-                if {$k > 0 && $k % 4 == 0} {
-                    lappend items tap:VSS
-                }
-                lappend items $unit
-            }
-            lappend items tap:VSS
-        }
-        set rows($level) [list n $items]
-    }
-    lappend stacks [list $rows(M) $rows(C)]
+foreach groups {{NB 12} {FP 8 NW 4}} {
+    lappend stacks [feeder_rows n VSS $groups]
 }
 foreach {mirror cascode} $array_rows {
     lappend stacks [list $mirror $cascode]
 }
-foreach groups {{PB PM FC} {FN} {PW}} {
-    foreach level {M C} {
-        set items tap:VDD
-        foreach prefix $groups {
-            set count [expr {$prefix eq "FN" ? 12 : 4}]
-            foreach unit [names XM$prefix$level 1 $count] k [lsearch -all [names x 1 $count] *] {
-                if {$k > 0 && $k % 4 == 0} {
-                    lappend items tap:VDD
-                }
-                lappend items $unit
-            }
-            lappend items tap:VDD
-        }
-        set rows($level) [list p $items]
-    }
-    lappend stacks [list $rows(M) $rows(C)]
+foreach groups {{PB 4 PM 4 FC 4} {FN 12} {PW 4}} {
+    lappend stacks [feeder_rows p VDD $groups]
 }
 
 # every device of the table is placed exactly once
