@@ -184,3 +184,8 @@ The signed-off macro was then read as a chip team would at its design review: th
      - major
      - The bias bench carries the core's load. A wake boost, ended by a comparator with hysteresis, sinks extra current from PBD while NB comes up, and a second diode pair joins PBD until bias-ready. The bias-ready ramps are 8/5 um MOS capacitors.
      - Rows function and gain_f0: the tone bench reads -0.26, -0.28 and -0.35 dB against -0.18, -0.25 and -0.22 dB from the AC analysis at tt, ss_cold and ff_hot. doc/notes/bias-line-settling.md gives the figures. PB is still 1.5 mV off its diode at ff_hot when the bypass opens.
+   * - S
+     - Power-up with PD low, or IBIAS after PD falls, fails wake-up, and TRIM changed with PD low keeps the old f0 for seconds.
+     - minor
+     - The datasheet states the order.
+     - No bench, since every bench starts from PD high.

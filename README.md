@@ -2,7 +2,7 @@
 
 okestag is a power-gated fourth-order Butterworth band-pass filter macro for the always-on acoustic channel of a wearable chip. It is centred on 1 kHz with an 800 Hz bandwidth, draws 0.4 uW from 1.8 V, and sleeps between listening windows with its bias cut and its signal nodes held at mid-rail. It is designed on SKY130 (1.62 to 1.98 V, 0 to 70 C).
 
-The filter is two stagger-tuned band-pass sections, each a single voltage differencing transconductance amplifier (VDTA) with two capacitors, at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform. Each VDTA is built from Arbel-Goldminz floating current sources (FCS) in weak inversion, with the follower drawn 4 units against 15 for the output device, so that the cubic term of each side's transfer cancels (k = 2 - sqrt(3)). Section A has six FCS1 slices against four FCS2 slices (gm1/gm2 = 1.5) and section B five against three (5/3). The followers of every FCS1 slice drain into cascodes to the rails, whose gates a replica on VCM sets, so the follower drains sit at VCM while their signal current stays off the VCM pin. Pole frequencies are set by gm and cap_mim_m3_1 alone, and gm follows the PTAT bias current, so f0 does not move with temperature.
+The filter is two stagger-tuned band-pass sections, each a single voltage differencing transconductance amplifier (VDTA) with two capacitors, at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform. Each VDTA is built from Arbel-Goldminz floating current sources (FCS) in weak inversion, with the follower drawn 4 units against 15 for the output device, so that the cubic term of each side's transfer cancels (k = 2 - sqrt(3)). Section A has six FCS1 slices against four FCS2 slices (gm1/gm2 = 1.5) and section B five against three (5/3). The followers of every FCS1 slice drain into cascodes to the rails, whose gates a replica on VCM sets, so the follower drains sit at VCM while their signal current stays off the VCM pin. Pole frequencies are set by gm and cap_mim_m3_1 alone. gm follows the PTAT bias current, which cancels the thermal voltage in gm = I/(n UT) but not the drift of the slope factor n, so f0 still rises with temperature, by 7.3 % from 0 to 70 C at ss, 1.62 V and high MIM capacitance (849.9 Hz at ss_cold in the results below, 912.1 Hz in the crossings table).
 
 ```
             +---------------- okestag ---------------------------------+
@@ -58,9 +58,9 @@ The table is printed from that run by `python3 scripts/results_table.py`. Rows f
 | skirt_high | at least 11 | dB | 11.46 | 11.35 | 11.49 |  | extracted | met |
 | thd_stretch | at most 1 | % | 1.633 | 1.746 | 1.751 |  | extracted | missed (stretch) |
 
-The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. One trim step moves f0 by about 5 %, which is enough to bring both corners inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.33, nP 2.08 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
+The stretch row f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot, because the MIM capacitance alone spans more than the window. The trim can bring either corner inside it (Trim in the datasheet). The THD stretch goal of 1 % is missed, because the two halves of each slice have unequal slope factors (nN 1.33, nP 2.08 at tt), so HD2 is not cancelled. The specification's 3 % row holds.
 
-Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and fall at 24 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.27 and -0.20 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
+Both sections run at the Butterworth Q of 1.84 (1.80 to 1.86 over the corners) with fb/fa of 1.77 to 1.79 against the transform's 1.785, so the skirts an octave either side of f0 are 11.3 to 11.5 dB down, against 11.3 dB for the ideal response, and tend to 12 dB per octave further out. Each section's peak sits below its gm1/gm2, because the slices' own floating gate capacitance feeds the section input into its low-pass node: on the extracted core the peaks read 3.00 dB and 3.57 dB against 3.52 and 4.44 dB at tt. The slice counts (1.5 in section A, 5/3 in section B) were chosen from those measured peaks, which puts the gain at f0 between -0.27 and -0.20 dB over the corners. doc/notes/butterworth-sections.md gives the choice and the gain spread that set section A at ten slices.
 
 The design budgets 0.35 uW for power and 2.2 % for THD. THD holds its budget (1.75 % at most). Power passes its budget at 0.40 uW at tt, still well inside the specification's 1.1 uW, because the core now has 18 slices of 5 nA against 10 before, which section A's gain spread needs.
 

@@ -1,6 +1,6 @@
 # okestag datasheet
 
-okestag is a fourth-order band-pass filter macro for the always-on acoustic channel of a wearable chip, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. It passes 1 kHz with an 800 Hz bandwidth at 0 dB with a fourth-order Butterworth response, draws 0.4 uW at 1.8 V, and drives the 2 pF sampling capacitor of the channel's ADC. While PD is high it draws under 1 nA and holds its signal nodes at mid-rail. A 3-bit code trims f0 in steps of about 5 %.
+okestag is a fourth-order band-pass filter macro for the always-on acoustic channel of a wearable chip, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. It passes 1 kHz with an 800 Hz bandwidth at 0 dB with a fourth-order Butterworth response, draws 0.4 uW at 1.8 V, and drives the 2 pF sampling capacitor of the channel's ADC. While PD is high its VDD and IBIAS pins together draw under 1 nA, and its signal nodes are held at mid-rail from the VCM pin. A 3-bit code trims f0 in steps of about 5 %.
 
 The macro is analog throughout. It holds no synthesised logic, so it has no RTL, no logic testbench and no OpenROAD flow. Its PD and TRIM inputs drive transmission gates and current switches directly.
 
@@ -17,7 +17,7 @@ The macro is analog throughout. It holds no synthesised logic, so it has no RTL,
             +-----------------------------------------------------------+
 ```
 
-Each section is one voltage differencing transconductance amplifier (VDTA) with two MIM capacitors. Its two transconductors are built from identical floating-current-source slices in weak inversion, six for gm1 and four for gm2 in section A, five and three in section B, each slice drawing its followers 4 units against 15 output units so that the cubic term of its transfer cancels. The followers of every gm1 slice drain into cascodes to the rails, whose gates are set by a replica with its sources on VCM, so the follower drains sit at VCM and the VCM pin carries no signal current of the filter. Pole frequencies are set by gm and the capacitors alone, and gm follows the PTAT bias current, so f0 does not move with temperature. The sections are stagger-tuned at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform at B/f0 = 0.8, so the skirts an octave either side of f0 are about 11.3 dB down.
+Each section is one voltage differencing transconductance amplifier (VDTA) with two MIM capacitors. Its two transconductors are built from identical floating-current-source slices in weak inversion, six for gm1 and four for gm2 in section A, five and three in section B, each slice drawing its followers 4 units against 15 output units so that the cubic term of its transfer cancels. The followers of every gm1 slice drain into cascodes to the rails, whose gates are set by a replica with its sources on VCM, so the follower drains sit at VCM and the VCM pin carries no signal current of the filter. Pole frequencies are set by gm and the capacitors alone. gm = I/(n UT) follows the PTAT bias current, which cancels the thermal voltage but not the drift of the slope factor n, so f0 still rises with temperature. At ss, 1.62 V and high MIM capacitance, f0 is 849.9 Hz at 0 C and 912.1 Hz at 70 C, 7.3 % apart, and a trim made at one temperature leaves about 0.1 % of f0 per degree. The sections are stagger-tuned at the Q of 1.84 and the spacing fb/fa = 1.785 of the Butterworth transform at B/f0 = 0.8, so the skirts an octave either side of f0 are about 11.3 dB down.
 
 ## Pins
 
@@ -25,8 +25,8 @@ Each section is one voltage differencing transconductance amplifier (VDTA) with 
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| VCM | analog in | mid-rail, VDD/2, from the chip. It carries no DC current and only the signal coupled through the core's shield capacitance (about 0.1 % of the input's swing at 1 kHz across 50 kOhm). Its source impedance must be 50 kOhm or less from 10 Hz to 10 kHz |
-| IBIAS | current in | PTAT reference sunk by the macro, 10 nA at 27 C, open in power-down |
+| VCM | analog in | mid-rail, VDD/2, from the chip. While PD is low the replica's unit source and sink cancel in it, and it carries only the signal coupled through the core's shield capacitance (about 0.1 % of the input's swing at 1 kHz across 50 kOhm). While PD is high it supplies the leakage of the clamps that hold Z, the low-pass nodes and OUT at VCM. Its source impedance must be 50 kOhm or less from DC to 10 kHz |
+| IBIAS | current in | PTAT reference sunk by the macro, 10 nA at 27 C, open in power-down. It must be present before PD falls, because a reference that arrives after PD falls fails the wake-up row |
 | IN | analog in | signal centred on VCM, a gate input |
 | OUT | analog out | band-pass output centred on VCM, drives the 2 pF sampling capacitor |
 | PD | digital in | 1 = power-down |
@@ -36,9 +36,11 @@ Each section is one voltage differencing transconductance amplifier (VDTA) with 
 
 While PD is high, the IBIAS path is open, the NMOS mirror and cascode lines are at VSS and the PMOS lines at VDD, the buffer tail is cut, and transmission gates hold Z and the low-pass node of each section and OUT at VCM. When PD falls, the bias lines charge. Because the PB line carries 37 units of the core, a wake boost sinks extra current from its diode as NB comes up, until a comparator on the PB diode sees the line near its final level, and a second diode pair joins PB's diode until bias-ready. A unit source ramps a MOS capacitor from VSS and a unit sink ramps another from VDD, and bias-ready rises only when both have crossed their inverter thresholds, 0.43 to 0.88 ms after PD falls. Bias-ready opens the clamps, and at the same moment the mirror gate lines are parted from their diodes by pseudo-resistors, so that the diode chain's noise no longer reaches the filter. The envelope of a tone at f0 is within 5 % of its settled value 1.7 to 2.4 ms after PD falls.
 
+PD must be held high while VDD rises and be released only once VDD is within its range. A power-up with PD low fails the wake-up row, because the mirror gate lines are parted from their diodes before these settle, and the gain and f0 then stay off their settled values for seconds. IBIAS must likewise be present before PD falls, and a reference that arrives later fails the wake-up row in the same way. No bench covers these two cases, since every bench starts from PD high with the supply and the reference up.
+
 ## Trim
 
-The master current is IBIAS (14 + code)/18, and every slice current moves with it. f0 therefore follows the code while Q stays put. The model gives f0 at every code at tt, and the transistors give the end codes.
+The master current is IBIAS (14 + code)/18, and every slice current moves with it. f0 therefore follows the code while Q stays put. TRIM must be set while PD is high. A code changed while PD is low moves the diode lines at once, but reaches NB and PB only through the pseudo-resistors, over seconds, so it takes effect at the next PD release. A calibration loop must therefore cycle PD after each code before it measures f0. The model gives f0 at every code at tt, and the transistors give the end codes.
 
 | TRIM2..0 | current factor | f0, model | f0, transistors |
 |---|---|---|---|
@@ -96,7 +98,7 @@ The first group of columns is the macro as it will be built. Every block (the fi
 | skirt_high | at least 11 | dB | 11.35 | 11.46 | 11.49 |  | 11.17 | 11.26 | 11.29 |  |
 | thd_stretch | at most 1 | % | 1.633 | 1.633 | 1.751 |  | 1.47 | 1.492 | 1.593 |  |
 
-f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and one trim step brings either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
+f0_stretch (900 to 1100 Hz before trim) is missed at ss_cold and ff_hot because the MIM capacitance alone spans more than the window, and the trim can bring either corner inside it. thd_stretch (1 %) is a goal below the specification's 3 % and is missed, because the two halves of each slice have unequal slope factors and HD2 is not cancelled.
 
 f0 follows IBIAS as its 0.93rd power. The ac deck of the sign-off run before the bias tree and buffer were drawn (core extracted), rerun at tt with the bench reference scaled by 0.8 and 1.2, gives f0 806.8 and 1174.2 Hz against 992.4 Hz. The spread of the chip's reference current therefore adds to the spread given here.
 
@@ -186,6 +188,7 @@ Magic's antenna check, with the kit's rules, finds no violation on any of the th
 | Performance, first columns | every block extracted | `signoff run signoff/okestag.toml` |
 | Performance, schematic columns | the blocks' schematics without loads | `make schematic` |
 | fcs rows | schematic of the slice | `signoff run signoff/okestag.toml` |
+| f0 against temperature | every block extracted | ss_cold of `signoff run signoff/okestag.toml` (0 C) and `make crossings` (70 C) |
 | f0 against IBIAS | core extracted, bias tree and buffer schematic | the ac deck of an earlier sign-off run at tt, reference scaled by 0.8 and 1.2 |
 | response and wake-up plots | every block extracted, and the schematics for the dotted curves | `make plots` from the two runs above |
 | trim table and plot | model, with transistor points at 000 and 111 | `make trim-sweep`, run with the core extracted and the bias tree and buffer schematic |
